@@ -1,0 +1,530 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+# FUNCTION BENCH SCHEDULE (s)
+ENABLE = 10e-6
+RANGE_SWITCH = 200e-6
+RANGE_RETURN = 230e-6
+DISABLE = 260e-6
+RESTART = 280e-6
+END = 450e-6
+
+# ngspice writes no point at time zero after uic, so the first one only has to
+# fall well inside the supply ramp
+FIRST_SAMPLE = 1e-6
+
+# AVERAGING WINDOWS (s)
+SETTLED_START = (190e-6, RANGE_SWITCH)
+SETTLED_OTHER = (225e-6, RANGE_RETURN)
+SETTLED_RETURN = (255e-6, DISABLE)
+SETTLED_RESTART = (440e-6, END)
+IDD_WINDOW = (150e-6, RANGE_SWITCH)
+
+# RESTART BENCH SCHEDULE (s): the edge that ends each disturbance, and the
+# window over which VREF has settled before the next one
+RESTART_EVENTS = (
+    (151e-6, (290e-6, 300e-6)),         # EN low for 1 us
+    (1300e-6, (1440e-6, 1450e-6)),      # EN low for 1 ms
+    (1455.1e-6, (1590e-6, 1600e-6)),    # VDD down to 2.0 V for 5 us
+)
+RESTART_SETTLED = (140e-6, 150e-6)
+
+# LIMITS OF THE FIGURES
+TARGETS = {0: 1.5, 1: 2.0}      # V, by rsel
+GUARD = 0.05                    # VREF within 5% of target
+START_BAND = 0.01
+SETTLE_BAND = 0.001
+TC_NOMINAL = 27.0               # C
+NOISE_TARGET = 2.0              # V, noise bench runs the 2.0 V range
+NOISE_SPOT = 100e3              # Hz
+NOISE_BAND = (100.0, 1e6)       # Hz
+PSRR_SPOT = 10e3                # Hz
+
+NUMBER = re.compile(r"^[-+]?\d\.\d+e[-+]\d+$")
+NONFINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WRDATA FILES
+
+class Table:
+    """Vectors of one wrdata file written with wr_singlescale and wr_vecnames."""
+
+    def __init__(self, path, scale_name, scale, vectors):
+        self.path = path
+        self.scale_name = scale_name
+        self.scale = scale
+        self.vectors = vectors
+
+    def expect_scale(self, name):
+        if self.scale_name != name:
+            raise MeasureError(f"{self.path}: scale is '{self.scale_name}', expected '{name}'")
+
+    def real(self, name):
+        vector = self._get(name)
+        if np.iscomplexobj(vector):
+            raise MeasureError(f"{self.path}: column '{name}' is complex, expected real")
+        return vector
+
+    def complex(self, name):
+        vector = self._get(name)
+        if not np.iscomplexobj(vector):
+            raise MeasureError(f"{self.path}: column '{name}' is real, expected complex")
+        return vector
+
+    def has(self, name):
+        return name in self.vectors
+
+    def _get(self, name):
+        if name not in self.vectors:
+            found = ", ".join(self.vectors) or "none"
+            raise MeasureError(f"{self.path}: no column '{name}' (found {found})")
+        return self.vectors[name]
+
+
+def parse_number(token, where):
+    if NUMBER.match(token):
+        return float(token)
+    if NONFINITE.match(token):
+        raise MeasureError(f"{where}: non-finite value '{token}'")
+    raise MeasureError(f"{where}: garbled value '{token}'")
+
+
+def read_wrdata(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+
+    lines = text.splitlines()
+    if not lines or not text.strip():
+        raise MeasureError(f"{path}: empty")
+
+    names = lines[0].split()
+    if not names:
+        raise MeasureError(f"{path}:1: blank header line")
+    for name in names:
+        if NUMBER.match(name) or NONFINITE.match(name):
+            raise MeasureError(f"{path}:1: header holds a number, so wr_vecnames was not set")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header but no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        where = f"{path}:{number}"
+        if len(tokens) != len(names):
+            raise MeasureError(f"{where}: {len(tokens)} fields, header has {len(names)}")
+        rows.append([parse_number(token, where) for token in tokens])
+    data = np.array(rows, dtype=float)
+
+    # Complex vectors are written as two columns under the same name (real, imaginary).
+    # The first column is the scale, whose name in an operating point is an arbitrary node.
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name in vectors:
+            raise MeasureError(f"{path}:1: column '{name}' repeated")
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    if names[0] in ("time", "frequency", "temperature") and names[0] in vectors:
+        raise MeasureError(f"{path}:1: scale repeated, so wr_singlescale was not set")
+    return Table(path, names[0], data[:, 0], vectors)
+
+
+def read_op(directory):
+    table = read_wrdata(os.path.join(directory, "op.dat"))
+    if len(table.scale) != 1:
+        raise MeasureError(f"{table.path}: {len(table.scale)} rows, an operating point has one")
+    return {name: float(table.real(name)[0]) for name in ("vref", "vbg", "vbg_raw")}
+
+
+# SIGNAL MEASUREMENTS
+
+def check_increasing(path, x, strict=True):
+    steps = np.diff(x)
+    if len(x) < 2 or np.any(steps <= 0 if strict else steps < 0):
+        raise MeasureError(f"{path}: scale is not increasing")
+
+
+def check_covers(path, x, low, high):
+    if x[0] > low or x[-1] < high:
+        raise MeasureError(f"{path}: data spans {x[0]:.6g} to {x[-1]:.6g}, "
+                           f"needs {low:.6g} to {high:.6g}")
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y over start to stop, trapezoidal on the sample grid."""
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (stop - start))
+
+
+def settle_time(t, y, edge, stop, final, tolerance):
+    """Time from edge after which y stays within tolerance * |final| of final up to stop.
+
+    Returns None when y is still outside the band at stop.
+    """
+    inside = (t > edge) & (t < stop)
+    tt = np.concatenate(([edge], t[inside], [stop]))
+    error = np.concatenate(([np.interp(edge, t, y)], y[inside], [np.interp(stop, t, y)])) - final
+    band = tolerance * abs(final)
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(tt) - 1:
+        return None
+    limit = band if error[last] > 0 else -band
+    fraction = (limit - error[last]) / (error[last + 1] - error[last])
+    return float(tt[last] + fraction * (tt[last + 1] - tt[last]) - edge)
+
+
+def box_tc(temp, v):
+    """Box-method temperature coefficient in ppm/K."""
+    span = float(np.max(temp) - np.min(temp))
+    if span <= 0:
+        raise MeasureError("temperature sweep has no span")
+    return float((np.max(v) - np.min(v)) / (np.mean(v) * span) * 1e6)
+
+
+def loglog_at(f, y, point):
+    """Value of a positive y at point, interpolated on log-log axes."""
+    if point < f[0] or point > f[-1]:
+        raise MeasureError(f"{point:.6g} Hz lies outside the sweep {f[0]:.6g} to {f[-1]:.6g} Hz")
+    if np.any(y <= 0):
+        raise MeasureError("density is not positive")
+    return float(np.exp(np.interp(math.log(point), np.log(f), np.log(y))))
+
+
+def integrated_noise(f, density, low, high):
+    """RMS of a noise density integrated from low to high.
+
+    The squared density is taken as a power law between samples, which is exact for white
+    and 1/f noise and avoids the large error of a linear trapezoid on a log grid.
+    """
+    if low < f[0] or high > f[-1]:
+        raise MeasureError(f"band {low:.6g} to {high:.6g} Hz exceeds the sweep "
+                           f"{f[0]:.6g} to {f[-1]:.6g} Hz")
+    inside = (f > low) & (f < high)
+    ff = np.concatenate(([low], f[inside], [high]))
+    power = np.concatenate(([loglog_at(f, density, low)], density[inside],
+                            [loglog_at(f, density, high)])) ** 2
+    total = 0.0
+    for index in range(len(ff) - 1):
+        width = math.log(ff[index + 1] / ff[index])
+        exponent = math.log(power[index + 1] / power[index]) / width + 1
+        if abs(exponent * width) < 1e-9:
+            growth = width
+        else:
+            growth = math.expm1(exponent * width) / exponent
+        total += power[index] * ff[index] * growth
+    return math.sqrt(total)
+
+
+def db_at(f, h, point):
+    """20 log10 |h| at point, interpolated on a log frequency axis."""
+    if point < f[0] or point > f[-1]:
+        raise MeasureError(f"{point:.6g} Hz lies outside the sweep {f[0]:.6g} to {f[-1]:.6g} Hz")
+    magnitude = np.abs(h)
+    if np.any(magnitude <= 0):
+        raise MeasureError("response has a zero magnitude")
+    return float(np.interp(math.log(point), np.log(f), 20 * np.log10(magnitude)))
+
+
+def tian_loop_gain(v_return, v_forward, i_forward):
+    """Loop gain from the voltage-injection and current-injection runs of the probe.
+
+    Runs are per unit injection. Voltage run gives Tv = -v_return / v_forward, current run
+    gives Ti = 1 / i_forward - 1, and T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    voltage_gain = -v_return / v_forward
+    current_gain = 1 / i_forward - 1
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def wrap_degrees(angle):
+    return 180.0 - (180.0 - angle) % 360.0
+
+
+def phase_margin(f, loop):
+    """Phase margin (deg) and unity-gain frequency (Hz) at the first unity crossing."""
+    magnitude = np.abs(loop)
+    if loop[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency")
+    if magnitude[0] < 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"loop gain never crosses unity up to {f[-1]:.6g} Hz")
+    index = crossings[0]
+    pair = slice(index, index + 2)
+    log_f = np.log(f[pair])
+    log_magnitude = np.log(magnitude[pair])
+    crossing = log_f[0] + (0 - log_magnitude[0]) / (log_magnitude[1] - log_magnitude[0]) \
+        * (log_f[1] - log_f[0])
+    phase = np.degrees(np.unwrap(np.angle(loop)))[pair]
+    angle = np.interp(crossing, log_f, phase)
+    return wrap_degrees(180.0 + angle), float(math.exp(crossing))
+
+
+# SUBCOMMANDS
+
+def near_target(value, target):
+    return abs(value - target) <= GUARD * target
+
+
+def error_pct(value, target):
+    return abs(value - target) / target * 100
+
+
+def measure_function(directory, rsel):
+    table = read_wrdata(os.path.join(directory, "function.dat"))
+    table.expect_scale("time")
+    t = table.scale
+    check_increasing(table.path, t, strict=False)
+    check_covers(table.path, t, FIRST_SAMPLE, END)
+    vref = table.real("vref")
+    vbg = table.real("vbg")
+    vbg_raw = table.real("vbg_raw")
+    idd = table.real("idd")
+
+    start_target = TARGETS[rsel]
+    other_target = TARGETS[1 - rsel]
+    settled_start = window_mean(t, vref, *SETTLED_START)
+    settled_other = window_mean(t, vref, *SETTLED_OTHER)
+    settled_return = window_mean(t, vref, *SETTLED_RETURN)
+    settled_restart = window_mean(t, vref, *SETTLED_RESTART)
+
+    figures = [
+        ("vbg_raw", window_mean(t, vbg_raw, *SETTLED_START)),
+        ("vbg", window_mean(t, vbg, *SETTLED_START)),
+        ("vref", settled_start),
+        ("vref_error_pct", error_pct(settled_start, start_target)),
+        ("vref_error_pct", error_pct(settled_other, other_target)),
+        ("vref_error_pct", error_pct(settled_restart, start_target)),
+    ]
+
+    # start-up, restart, then the two range edges
+    events = [
+        ("t_start_us", ENABLE, SETTLED_START[1], settled_start, start_target, START_BAND),
+        ("t_start_us", RESTART, SETTLED_RESTART[1], settled_restart, start_target, START_BAND),
+        ("settle_us", RANGE_SWITCH, SETTLED_OTHER[1], settled_other, other_target, SETTLE_BAND),
+        ("settle_us", RANGE_RETURN, SETTLED_RETURN[1], settled_return, start_target,
+         SETTLE_BAND),
+    ]
+    notes = []
+    for name, edge, stop, final, target, band in events:
+        if not near_target(final, target):
+            notes.append(f"{name} at {edge * 1e6:g} us left out: VREF settles at {final:.6g} V "
+                         f"against {target:g} V")
+            continue
+        elapsed = settle_time(t, vref, edge, stop, final, band)
+        if elapsed is None:
+            notes.append(f"{name} at {edge * 1e6:g} us left out: VREF is still outside "
+                         f"the band at {stop * 1e6:g} us")
+            continue
+        figures.append((name, elapsed * 1e6))
+
+    # An idle circuit draws little current, so idd is reported only once VREF is up.
+    if near_target(settled_start, start_target):
+        figures.append(("idd_ua", window_mean(t, idd, *IDD_WINDOW) * 1e6))
+    else:
+        notes.append("idd_ua left out: VREF is off target")
+    return figures, notes
+
+
+def measure_restart(directory, rsel):
+    table = read_wrdata(os.path.join(directory, "restart.dat"))
+    table.expect_scale("time")
+    t = table.scale
+    check_increasing(table.path, t, strict=False)
+    check_covers(table.path, t, FIRST_SAMPLE, RESTART_EVENTS[-1][1][1])
+    vref = table.real("vref")
+    target = TARGETS[rsel]
+
+    figures = [("vref", window_mean(t, vref, *RESTART_SETTLED))]
+    notes = []
+    for edge, window in RESTART_EVENTS:
+        final = window_mean(t, vref, *window)
+        if not near_target(final, target):
+            notes.append(f"t_restart_us at {edge * 1e6:g} us left out: VREF settles at "
+                         f"{final:.6g} V against {target:g} V")
+            continue
+        elapsed = settle_time(t, vref, edge, window[1], final, START_BAND)
+        if elapsed is None:
+            notes.append(f"t_restart_us at {edge * 1e6:g} us left out: VREF is still outside "
+                         f"the band at {window[1] * 1e6:g} us")
+            continue
+        figures.append(("t_restart_us", elapsed * 1e6))
+    return figures, notes
+
+
+def measure_tc(directory, rsel):
+    table = read_wrdata(os.path.join(directory, "tc.dat"))
+    table.expect_scale("temperature")
+    temp = table.scale
+    check_increasing(table.path, temp)
+    vref = table.real("vref")
+    vbg = table.real("vbg")
+    vbg_raw = table.real("vbg_raw")
+
+    nominal = int(np.argmin(np.abs(temp - TC_NOMINAL)))
+    figures = [("vbg_raw", vbg_raw[nominal]), ("vbg", vbg[nominal]), ("vref", vref[nominal])]
+    notes = []
+    if near_target(vref[nominal], TARGETS[rsel]):
+        figures.append(("tc_ppm", box_tc(temp, vref)))
+    else:
+        notes.append(f"tc_ppm left out: VREF is {vref[nominal]:.6g} V at {temp[nominal]:g} C")
+    return figures, notes
+
+
+def measure_op(directory, rsel):
+    op = read_op(directory)
+    figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"])]
+    notes = []
+    if near_target(op["vref"], TARGETS[rsel]):
+        figures.append(("vref", op["vref"]))
+    else:
+        notes.append(f"vref left out: {op['vref']:.6g} V is off target")
+    return figures, notes
+
+
+def guarded(op, target, names):
+    if near_target(op["vref"], target):
+        return []
+    return [f"{', '.join(names)} left out: VREF is {op['vref']:.6g} V against {target:g} V"]
+
+
+def measure_noise(directory, rsel):
+    op = read_op(directory)
+    table = read_wrdata(os.path.join(directory, "noise.dat"))
+    table.expect_scale("frequency")
+    f = table.scale
+    check_increasing(table.path, f)
+    density = table.real("onoise_spectrum")
+
+    figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"]), ("vref", op["vref"])]
+    notes = guarded(op, NOISE_TARGET, ["vn_100k_nv", "vn_int_uv"])
+    spot = loglog_at(f, density, NOISE_SPOT) * 1e9
+    total = integrated_noise(f, density, *NOISE_BAND) * 1e6
+    if not notes:
+        figures += [("vn_100k_nv", spot), ("vn_int_uv", total)]
+    return figures, notes
+
+
+def measure_psrr(directory, rsel):
+    op = read_op(directory)
+    table = read_wrdata(os.path.join(directory, "psrr.dat"))
+    table.expect_scale("frequency")
+    f = table.scale
+    check_increasing(table.path, f)
+
+    rejections = [("psrr_10k_db", -db_at(f, table.complex("vref"), PSRR_SPOT))]
+    if table.has("vbg_raw"):
+        rejections.append(("psrr_vbg_raw_10k_db", -db_at(f, table.complex("vbg_raw"), PSRR_SPOT)))
+
+    figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"]), ("vref", op["vref"])]
+    notes = guarded(op, TARGETS[rsel], [name for name, _ in rejections])
+    if not notes:
+        figures += rejections
+    return figures, notes
+
+
+def read_loop(directory):
+    voltage_run = read_wrdata(os.path.join(directory, "loop_v.dat"))
+    current_run = read_wrdata(os.path.join(directory, "loop_i.dat"))
+    for table in (voltage_run, current_run):
+        table.expect_scale("frequency")
+        check_increasing(table.path, table.scale)
+    f = voltage_run.scale
+    if len(current_run.scale) != len(f) or np.any(np.abs(current_run.scale / f - 1) > 1e-6):
+        raise MeasureError(f"{voltage_run.path} and {current_run.path} differ in frequency")
+    v_return = voltage_run.complex("v_return")
+    v_forward = voltage_run.complex("v_forward")
+    i_forward = current_run.complex("i_forward")
+    if np.any(np.abs(v_forward - v_return - 1) > 1e-6):
+        raise MeasureError(f"{voltage_run.path}: v_forward - v_return is not the 1 V injection")
+    return f, tian_loop_gain(v_return, v_forward, i_forward)
+
+
+def measure_loop(directory, rsel):
+    op = read_op(directory)
+    f, loop = read_loop(directory)
+    margin, unity = phase_margin(f, loop)
+    figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"]), ("vref", op["vref"])]
+    notes = guarded(op, TARGETS[rsel], ["pm_deg", "ugf_hz"])
+    if not notes:
+        figures += [("pm_deg", margin), ("ugf_hz", unity)]
+    return figures, notes
+
+
+SUBCOMMANDS = {
+    "function": (measure_function, True),
+    "tc": (measure_tc, True),
+    "op": (measure_op, True),
+    "noise": (measure_noise, False),
+    "psrr": (measure_psrr, True),
+    "loop": (measure_loop, True),
+    "restart": (measure_restart, True),
+}
+
+
+# COMMAND LINE
+
+def parse_rsel(text):
+    if text is None or text.strip() == "":
+        raise MeasureError("rsel not given (--rsel or SIGNOFF_RSEL)")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"rsel '{text}' is not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"rsel '{text}' is not 0 or 1")
+    return int(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the clovref benches.")
+    parser.add_argument("subcommand", choices=sorted(SUBCOMMANDS))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--rsel", default=os.environ.get("SIGNOFF_RSEL"))
+    args = parser.parse_args(argv)
+
+    measure, needs_rsel = SUBCOMMANDS[args.subcommand]
+    try:
+        if not args.dir:
+            raise MeasureError("no data folder (--dir or SIGNOFF_DIR)")
+        rsel = parse_rsel(args.rsel) if needs_rsel else None
+        figures, notes = measure(args.dir, rsel)
+    except MeasureError as error:
+        print(f"measure.py {args.subcommand}: error: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"measure.py {args.subcommand}: {note}", file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+clovref noise at VREF, 2.0 V range
+
+.param vdd=3.3 rsel=1
+.include ../circuits/clovref.spice
+.option method=gear reltol=1e-4
+
+vsup vdd 0 dc {vdd} ac 1
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+vrsel rsel_drive 0 dc {rsel*vdd}
+rrsel rsel_drive rsel 1k
+
+xdut vdd 0 en rsel vref clovref
+cload vref 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Every operating point comes from a 300 us power-up with a 10 us supply ramp,
+* so the start-up acts as on silicon. Newton alone fails on the core loop,
+* and ngspice's own fallback stops before the filter has charged.
+optran 0 0 0 100n 300u 10u
+op
+let vbg = v(xdut.vbg)
+let vbg_raw = v(xdut.vbg_raw)
+wrdata op.dat vref vbg vbg_raw
+noise v(vref) vsup dec 20 100 1meg
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end

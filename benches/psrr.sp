@@ -1,0 +1,33 @@
+clovref supply rejection through 50 ohm
+
+.param vdd=3.3 rsel=0
+.include ../circuits/clovref.spice
+.option method=gear reltol=1e-4
+
+vsup vdd_source 0 dc {vdd} ac 1
+rsup vdd_source vdd 50
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+vrsel rsel_drive 0 dc {rsel*vdd}
+rrsel rsel_drive rsel 1k
+
+xdut vdd 0 en rsel vref clovref
+cload vref 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Every operating point comes from a 300 us power-up with a 10 us supply ramp,
+* so the start-up acts as on silicon. Newton alone fails on the core loop,
+* and ngspice's own fallback stops before the filter has charged.
+optran 0 0 0 100n 300u 10u
+op
+let vbg = v(xdut.vbg)
+let vbg_raw = v(xdut.vbg_raw)
+wrdata op.dat vref vbg vbg_raw
+ac dec 10 100 1meg
+let vbg_raw = v(xdut.vbg_raw)
+wrdata psrr.dat vref vbg_raw
+.endc
+.end

@@ -1,0 +1,45 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PDN and PDN_B each drive about 0.3 pF of switch gates across the macro.} -200 -320 0 0 0.2 0.2 {}
+T {PMOS 2.5x the NMOS for equal rise and fall, about 2 ns at slow.} -200 -290 0 0 0.2 0.2 {}
+T {EN inverter} -60 -180 0 0 0.2 0.2 {}
+T {PDN_B inverter} 240 -180 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -250 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -220 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -180 0 0 {name=p3 lab=EN}
+C {opin.sym} -120 -180 0 0 {name=p4 lab=PDN}
+C {opin.sym} -120 -150 0 0 {name=p5 lab=PDN_B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=EN}
+C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=PDN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 100 0 0 {name=l5 lab=EN}
+C {lab_pin.sym} 20 70 0 1 {name=l6 lab=PDN}
+C {lab_pin.sym} 20 100 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 130 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M3 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -100 0 0 {name=l9 lab=PDN}
+C {lab_pin.sym} 320 -130 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 320 -100 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=l12 lab=PDN_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 100 0 0 {name=l13 lab=PDN}
+C {lab_pin.sym} 320 70 0 1 {name=l14 lab=PDN_B}
+C {lab_pin.sym} 320 100 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 130 0 1 {name=l16 lab=VSS}
+T {wire loads, local routes only} 500 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l17 lab=EN}
+C {lab_pin.sym} 500 30 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l19 lab=PDN}
+C {lab_pin.sym} 600 30 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l21 lab=PDN_B}
+C {lab_pin.sym} 700 30 0 0 {name=l22 lab=VSS}
