@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test signoff check clean
+.PHONY: all netlist test signoff check plots clean
 
 # FUNCTION BENCH AT TT
 # Prints VREF and the bench's figures in both ranges.
@@ -23,6 +23,13 @@ signoff: netlist
 	signoff run signoff/clovref.toml 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
 
 check: netlist test signoff
+
+# DATASHEET CURVES
+# Needs matplotlib. The runs are left in build/plots.
+plots: netlist
+	signoff sim signoff/clovref.toml function tc --corner tt --out build/plots/tt
+	signoff sim signoff/clovref.toml noise --corner tt,slow,fast --out build/plots/corners
+	python3 doc/plots.py build/plots/tt/spec build/plots/corners/spec doc
 
 netlist: $(NETLISTS)
 

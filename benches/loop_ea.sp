@@ -1,6 +1,6 @@
 clovref error amplifier loop gain, opened at PG by Tian's method
 
-.param vdd=3.3 rsel=0 cload=10p
+.param vdd=3.3 rsel=0 cload=10p en=1
 .include ../circuits/clovref.spice
 .include tian_probe.spice
 .option method=gear reltol=1e-4
@@ -26,7 +26,7 @@ xcw7 PDN_B VSS cparasitic c=30f
 .ends clovref_ea_open
 
 vsup vdd 0 dc {vdd}
-ven en_drive 0 dc {vdd}
+ven en_drive 0 dc {en*vdd}
 ren en_drive en 1k
 vrsel rsel_drive 0 dc {rsel*vdd}
 rrsel rsel_drive rsel 1k

@@ -1,11 +1,11 @@
 clovref noise at VREF, 2.0 V range
 
-.param vdd=3.3 rsel=1
+.param vdd=3.3 rsel=1 en=1
 .include ../circuits/clovref.spice
 .option method=gear reltol=1e-4
 
 vsup vdd 0 dc {vdd} ac 1
-ven en_drive 0 dc {vdd}
+ven en_drive 0 dc {en*vdd}
 ren en_drive en 1k
 vrsel rsel_drive 0 dc {rsel*vdd}
 rrsel rsel_drive rsel 1k

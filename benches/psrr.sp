@@ -1,12 +1,12 @@
 clovref supply rejection through 50 ohm
 
-.param vdd=3.3 rsel=0
+.param vdd=3.3 rsel=0 en=1
 .include ../circuits/clovref.spice
 .option method=gear reltol=1e-4
 
 vsup vdd_source 0 dc {vdd} ac 1
 rsup vdd_source vdd 50
-ven en_drive 0 dc {vdd}
+ven en_drive 0 dc {en*vdd}
 ren en_drive en 1k
 vrsel rsel_drive 0 dc {rsel*vdd}
 rrsel rsel_drive rsel 1k

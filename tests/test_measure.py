@@ -520,6 +520,21 @@ def test_function_short_transient_fails(tmp_path):
     assert result.returncode != 0 and figures == []
 
 
+def test_function_first_sample(tmp_path):
+    t, v, idd, _, _ = function_wave(1)
+    columns = lambda keep: [("vref", v[keep]), ("vbg", v[keep]), ("vbg_raw", v[keep]),
+                            ("idd", idd[keep])]
+    keep = t >= 0.2e-9
+    write_wrdata(tmp_path / "function.dat", "time", t[keep], columns(keep))
+    result, figures = run("function", tmp_path, rsel=1)
+    assert result.returncode == 0 and len(values(figures, "t_start_us")) == 2
+
+    keep = t >= 5e-6
+    write_wrdata(tmp_path / "function.dat", "time", t[keep], columns(keep))
+    result, figures = run("function", tmp_path, rsel=1)
+    assert result.returncode != 0 and figures == []
+
+
 # RESTART BENCH
 
 def restart_wave(rsel, taus, scale=1.0):

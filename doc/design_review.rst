@@ -1,0 +1,110 @@
+Design review of the first whole circuit
+========================================
+
+The plan was reviewed once before any circuit existed. The reviewers had no
+part in the plan and worked each case by hand from the kit's model cards. The
+table below keeps every finding, what the circuit now does about it, and the
+bench or row that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Supply rejection of 20 to 30 dB at 10 kHz when the error amplifier's
+       second stage holds PG to VSS, so VDD ripple lands on the mirrors' VGS.
+     - serious
+     - Folded first stage on the large PMOS pair and a PMOS common-source
+       second stage from VDD, so PG follows VDD above the dominant pole. The
+       core mirror is cascoded.
+     - psrr row at every corner in both ranges; the psrr bench also prints
+       psrr_vbg_raw_10k_db at VBG_RAW.
+   * - R2
+     - Start-up judged from VBG_RAW, which the filter capacitor holds up after
+       a short EN-low pulse, so the core could stay off.
+     - serious
+     - The start-up senses a quarter-size PMOS copy of the core current from
+       PG and releases at about 25% of nominal. PDN holds VBG_RAW and VBG at
+       VSS and holds the sense node low, so every restart begins from the
+       power-up state.
+     - function bench restart after a 20 us EN-low pulse (startup row); the
+       project's restart row with 1 us and 1 ms pulses and a 5 us dip of VDD
+       to 2.0 V, every corner.
+   * - R3
+     - A zero-state transient with EN tied high starts the mirrors whether or
+       not a start-up exists.
+     - serious
+     - EN is held low through the 10 us ramp and rises at its end through
+       1 kOhm with a 10 ns edge. A planted fault disconnects the start-up
+       pull-down.
+     - startup row at every corner; the fault
+       tests/faults/startup_pulldown_open.patch must fail spec:startup.
+   * - R4
+     - An operating point of a circuit that stayed off gives plausible noise,
+       rejection and TC figures.
+     - serious
+     - Every operating-point bench prints VBG_RAW, VBG and VREF, and
+       measure.py prints the figure only when VREF is within 5% of target.
+       Every operating point comes from a 300 us power-up transient
+       (ngspice optran), because Newton alone does not converge on the core
+       loop and ngspice's own fallback stopped with VREF at 0.88 V.
+     - tests/test_measure.py guard cases for every subcommand; a
+       deck that stays off prints no figure and fails its row.
+   * - R5
+     - Buffer phase margin without the pole of the ladder's resistance at INN.
+     - serious
+     - Ladder of about 100 kOhm. The loop is broken at INN by Tian's method,
+       so the INN pole is inside the measured loop. The MIM lead capacitor
+       was not needed.
+     - buffer_stability and buffer_pm_20p rows, both ranges, 2 and 20 pF.
+   * - R6
+     - Mismatch budget with k instead of k + VT/dVBE and a per-pair Avt.
+     - serious as written
+     - Units of four npn13G2 instances (Q1 4, Q2 32, Q3 4). The error
+       amplifier pair grew to 640 um2 a side for noise, which also lowers its
+       offset.
+     - mismatch row, 30 fixed-seed samples in both ranges.
+   * - R7
+     - Ladder flicker noise left out of the noise budget.
+     - minor
+     - Ladder segments are 2 um wide.
+     - noise_100k and noise_integrated rows.
+   * - R8
+     - Noise budgeted at tt only, while the fast corner raises the filter
+       corner to 24 kHz or more.
+     - minor
+     - The fast corner was the worst case on the first cut (155 nV/rtHz). The
+       pair was widened to W/L 40 (see the failure notes).
+     - noise_100k at every corner.
+   * - R9
+     - TC tilt and error amplifier offset drift under-budgeted.
+     - minor
+     - k = 6.4 from 5 and 32 equal rppd units. The measured box TC at tt is
+       about 7.5 ppm/C.
+     - tc row at 3.0 and 3.6 V, both ranges, every corner.
+   * - R10
+     - An RSEL edge before the filter has settled reads the filter tail as a
+       settling failure.
+     - minor
+     - RSEL edges at 200 and 230 us, more than 8 filter time constants after
+       start-up at the slow corner.
+     - rsel_settling row.
+   * - R11
+     - settle_us printed once per edge could void a run.
+     - not a fault
+     - signoff judges each printed value, so one value an edge is kept.
+     - rsel_settling row.
+   * - R12
+     - Ladder gains and the switch differ from the wording of the
+       specification (1.25 and 1.67, one switch).
+     - noted
+     - VBG sits at the npn13G2 zero-TC point (1.042 V at tt). Taps at 16/23
+       and 12/23 of 23 equal rhigh segments give gains of 1.4375 and 1.9167,
+       so VREF stays 1.5 V and 2.0 V. The switch is one pair of sg13_hv NMOS
+       driven in antiphase.
+     - function_typ and tc rows.

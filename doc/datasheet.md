@@ -1,0 +1,39 @@
+# clovref datasheet
+
+clovref is a buffered bandgap reference for IHP SG13G2 with two output ranges, 1.5 V and 2.0 V, chosen by RSEL. It runs from one 3.0 to 3.6 V supply over -20 to 85 C and drives 2 to 20 pF with no DC load. The guaranteed figures are the rows of the specification, and their measured values are in the results table of the README. Every curve here comes from ngspice on the schematic netlists (`make plots`, 2026-12-25), not from a layout.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | single supply |
+| VSS | ground | 0 V | |
+| EN | input | CMOS to VDD | high enables; low cuts every bias, holds VBG_RAW and VBG at VSS and pulls VREF to VSS |
+| RSEL | input | CMOS to VDD | low selects 1.5 V, high 2.0 V; may change while enabled |
+| VREF | output | 1.5 or 2.0 V | 2 to 20 pF, 10 pF nominal |
+
+## Operation
+
+After EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about 25% of nominal, and the error amplifier then takes over. VBG_RAW settles within a few microseconds. VBG follows through the filter (483 kOhm, 20 pF, corner 16 kHz at tt, 10.5 kHz at slow and 27 kHz at fast), so VREF is within 1% about 50 us after EN rises at tt and 74 us at the slow corner. A power-down of any length, or a dip of VDD, restarts from the same state as power-up.
+
+An RSEL edge moves the buffer's feedback tap. The buffer slews at about 1.7 V/us and settles to 0.1% within 1 us at every corner.
+
+## Current by block at tt
+
+| Block | Supply current |
+|---|---|
+| core, error amplifier and start-up | about 84 uA, including the 10 uA IBIAS copy |
+| buffer and range ladder | about 81 uA |
+| total, 2.0 V range | 165 uA |
+
+## Curves
+
+![VREF against temperature at tt](vref_temperature.png)
+
+![Noise at VREF at three corners](noise.png)
+
+![Power-up, range change and restart](power_up.png)
+
+## Not yet covered
+
+The core is not drawn, so no figure here comes from an extracted layout, and the real-number model is not written. Both are on the pending list in signoff/pending.

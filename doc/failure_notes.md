@@ -1,0 +1,45 @@
+# Failure notes
+
+Design failures met while bringing up the first whole circuit, each with its cause and fix. Figures are from ngspice on the schematic netlists at the corner named.
+
+## Second zero-current state through PCAS
+
+The core sat at PG = 2.44 V with VA at 0.41 V and almost no branch current, although PG alone should have given several microamps.
+The NBIAS copy was cascoded from PCAS, while PCAS was biased by a sink on NBIAS. With both off, each kept the other off, a second stable zero state beside the one the start-up handles.
+The NBIAS copy is now a plain PMOS from PG, so NBIAS exists as soon as PG conducts and PCAS follows it.
+
+## Fold sinks weaker than the tail
+
+The error amplifier's open-loop transfer was flat, with both fold nodes pulled up to the tail node.
+The fold sinks were 7.5 uA against a 10 uA tail, and the uncascoded tail delivers more than 10 uA, so the cascode branches carried no current.
+Each sink now carries the full tail current (10 uA), leaving about 5 uA in each cascode branch.
+
+## Core loop unstable
+
+The core oscillated after start-up with a period of about 3 us. The loop gain opened at PG showed a phase margin of -24 degrees at 2.3 MHz, and a larger Miller capacitor barely moved the crossover.
+The 2.6 kOhm nulling resistor was smaller than 1/gm of the second stage, so the Miller capacitor's zero sat in the right half plane and flattened the gain.
+The nulling resistor is now 65 kOhm of rppd, which moves the zero into the left half plane. The loop crosses at 0.6 to 1.2 MHz with 60 to 77 degrees (loop_ea bench).
+
+## Start-up fighting the error amplifier
+
+With a pull-down of W/L = 1/2 um on PG, the start-up overshot the core to VBG_RAW = 1.6 V, the amplifier pulled PG back past the release point, and the start-up kicked again, a relaxation of a few microseconds that did not settle in 60 us.
+The pull-down was strong enough to override the error amplifier.
+The pull-down is now W/L = 0.5/10 um. The amplifier always overrides it, and the core settles about 1 us after EN rises.
+
+## Floating start-up sense node
+
+The start-up time at the slow corner moved by 0.25 us when a 5 fF wire load was put on the sense node s.
+In power-down both devices on s were off, so its level at EN rise came from coupling during the supply ramp.
+An NMOS on PDN now holds s low in power-down, so every start begins from the same state.
+
+## Operating point of the whole circuit
+
+Newton did not converge on the core loop from the default start. ngspice's transient fallback then stopped after about 10 us, before the 10 us filter had charged, and the psrr bench read VREF = 0.88 V against 1.5 V. A .dc temp sweep carried each solution to the next temperature and drifted into a false state near VBG = 1.017 V with the loop apparently in regulation.
+The core has a zero-current state and a slow filter, and nodesets only helped at some corners.
+Every operating-point bench now sets `optran 0 0 0 100n 300u 10u`, so each operating point is a 300 us power-up with a 10 us supply ramp, in which the start-up acts as it does on silicon. The tc bench runs one operating point a temperature. The R4 guard in benches/measure.py still checks VREF against its target.
+
+## Spot noise at the fast corner
+
+The first cut read 155.5 nV/rtHz at 100 kHz at the fast corner against the limit of 150 (noise bench, 2.0 V range).
+At 85 C the filter corner rises to about 27 kHz, and the error amplifier pair (W/L = 40/4 um, about 5 uA a side) sat in moderate inversion. A pair of four times the area at the same W/L gave the same noise, so thermal noise of the pair was the cause, not flicker.
+The pair is now W/L = 160/4 um (ng = 16), which puts it in weak inversion. The fast corner reads 119.8 nV/rtHz and the core loop keeps 70 degrees.
