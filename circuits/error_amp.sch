@@ -38,6 +38,7 @@ C {lab_pin.sym} 220 -250 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 220 -220 0 1 {name=l12 lab=f2}
 
 T {NMOS cascodes} -20 -130 0 0 0.2 0.2 {}
+T {W/L 2 at about 5 uA, gate at NCAS holds f1 and f2 near 0.65 V} -20 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -50 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -50 0 0 {name=l13 lab=NCAS}
 C {lab_pin.sym} 20 -80 0 1 {name=l14 lab=x1}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l26 lab=f2}
 C {lab_pin.sym} 220 100 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 130 0 1 {name=l28 lab=VSS}
 
-T {mirror load, about 5 uA} 380 -480 0 0 0.2 0.2 {}
+T {mirror load, about 5 uA, L=4u for output resistance and low offset} 380 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MP1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l29 lab=x1}
 C {lab_pin.sym} 420 -430 0 1 {name=l30 lab=VDD}
@@ -87,12 +88,13 @@ C {lab_pin.sym} 820 -50 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 -20 0 1 {name=l44 lab=VSS}
 
 T {second stage} 980 -480 0 0 0.2 0.2 {}
+T {4x the load W/L at twice its current, so x2 sits at x1 and the systematic offset stays small} 980 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MO l=4u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l45 lab=x2}
 C {lab_pin.sym} 1020 -430 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1020 -400 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l48 lab=PG}
-T {10 uA sink} 980 180 0 0 0.2 0.2 {}
+T {10 uA sink, twice the NBIAS diode} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MNO l=10u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l49 lab=NBIAS}
 C {lab_pin.sym} 1020 70 0 1 {name=l50 lab=PG}

@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 -330 0 1 {name=l30 lab=si}
 C {lab_pin.sym} 620 -300 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 620 -270 0 1 {name=l32 lab=IBIAS}
 
-T {NBIAS copy, 5 uA} 780 -480 0 0 0.2 0.2 {}
+T {NBIAS copy, 5 uA into a 4u/10u diode, the reference of every NMOS sink} 780 -480 0 0 0.2 0.2 {}
 T {MN has no cascode so that NBIAS never depends on PCAS. A cascode here would allow a second zero-current state.} 780 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MN l=4u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l33 lab=PG}
@@ -77,7 +77,8 @@ C {lab_pin.sym} 820 -280 0 1 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 820 -250 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 -220 0 1 {name=l40 lab=VSS}
 
-T {PCAS, weak diode on 2.5 uA} 980 -480 0 0 0.2 0.2 {}
+T {PCAS, weak diode on 2.5 uA, about 1.3 V below VDD so the mirror keeps 0.5 V across it} 980 -480 0 0 0.2 0.2 {}
+T {MCS sinks 2.5 uA, half the NBIAS diode} 980 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MCD l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l41 lab=PCAS}
 C {lab_pin.sym} 1020 -430 0 1 {name=l42 lab=VDD}

@@ -84,8 +84,8 @@ bench or row that covers it. No limit was eased.
    * - R9
      - TC tilt and error amplifier offset drift under-budgeted.
      - minor
-     - k = 6.4 from 5 and 32 equal rppd units. The measured box TC at tt is
-       about 7.5 ppm/C.
+     - k = 6.4 from 5 and 32 equal rppd units. The box TC reads 6.6 ppm/C at
+       tt and 17.1 ppm/C at slow (tc bench).
      - tc row at 3.0 and 3.6 V, both ranges, every corner.
    * - R10
      - An RSEL edge before the filter has settled reads the filter tail as a

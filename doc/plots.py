@@ -18,19 +18,24 @@ def table(folder, name):
     return measure.read_wrdata(str(folder / name))
 
 
+def finish(figure, axes, xlabel, ylabel, title, path, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def vref_temperature(runs, out):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for rsel, label in RANGES.items():
         data = table(runs / "tc" / f"tt_rsel_{rsel}_vdd_3.0", "tc.dat")
         vref = data.real("vref")
         axes.plot(data.scale, (vref - vref.mean()) * 1e3, marker=".", label=label)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF - mean (mV)")
-    axes.set_title("VREF against temperature, tt, 3.0 V, schematic", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "vref_temperature.png", dpi=90)
+    finish(figure, axes, "temperature (C)", "VREF - mean (mV)",
+           "VREF against temperature, tt, 3.0 V, schematic", out / "vref_temperature.png")
 
 
 def noise(runs, out):
@@ -39,13 +44,8 @@ def noise(runs, out):
         data = table(runs / "noise" / corner, "noise.dat")
         axes.loglog(data.scale, data.real("onoise_spectrum") * 1e9, label=corner)
     axes.axhline(150, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("noise at VREF (nV/rtHz)")
-    axes.set_title("Noise at VREF, 2.0 V range, 10 pF, schematic", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "noise.png", dpi=90)
+    finish(figure, axes, "frequency (Hz)", "noise at VREF (nV/rtHz)",
+           "Noise at VREF, 2.0 V range, 10 pF, schematic", out / "noise.png")
 
 
 def power_up(runs, out):
@@ -55,13 +55,8 @@ def power_up(runs, out):
         axes.plot(data.scale * 1e6, data.real("vref"), label=f"VREF, from the {label}")
     data = table(runs / "function" / "tt_rsel_0", "function.dat")
     axes.plot(data.scale * 1e6, data.real("vbg"), label="VBG", linewidth=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title("Power-up, range change and restart, tt, 10 pF, schematic", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "power_up.png", dpi=90)
+    finish(figure, axes, "time (us)", "V", "Power-up, range change and restart, tt, 10 pF, schematic",
+           out / "power_up.png", legend_size=7)
 
 
 def main():

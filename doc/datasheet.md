@@ -14,17 +14,13 @@ clovref is a buffered bandgap reference for IHP SG13G2 with two output ranges, 1
 
 ## Operation
 
-After EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about 25% of nominal, and the error amplifier then takes over. VBG_RAW settles within a few microseconds. VBG follows through the filter (483 kOhm, 20 pF, corner 16 kHz at tt, 10.5 kHz at slow and 27 kHz at fast), so VREF is within 1% about 50 us after EN rises at tt and 74 us at the slow corner. A power-down of any length, or a dip of VDD, restarts from the same state as power-up.
+After EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about 25% of nominal, and the error amplifier then takes over. VBG_RAW settles within a few microseconds. VBG follows through the filter (483 kOhm and 20 pF, a corner of 16 kHz computed from the typical values), so VREF is within 1% about 50 us after EN rises at tt and 74 us at the slow corner. A power-down of any length, or a dip of VDD, restarts from the same state as power-up.
 
-An RSEL edge moves the buffer's feedback tap. The buffer slews at about 1.7 V/us and settles to 0.1% within 1 us at every corner.
+An RSEL edge moves the buffer's feedback tap. VREF settles to 0.1% within 1 us at every corner (function bench).
 
-## Current by block at tt
+## Supply current
 
-| Block | Supply current |
-|---|---|
-| core, error amplifier and start-up | about 84 uA, including the 10 uA IBIAS copy |
-| buffer and range ladder | about 81 uA |
-| total, 2.0 V range | 165 uA |
+The function bench reads 165 uA at tt in either range, averaged over a settled window. The core, error amplifier and start-up take about half, including the 10 uA IBIAS copy, and the buffer and ladder the rest. The split is not measured by a project bench.
 
 ## Curves
 

@@ -18,13 +18,13 @@ Each sink now carries the full tail current (10 uA), leaving about 5 uA in each 
 
 The core oscillated after start-up with a period of about 3 us. The loop gain opened at PG showed a phase margin of -24 degrees at 2.3 MHz, and a larger Miller capacitor barely moved the crossover.
 The 2.6 kOhm nulling resistor was smaller than 1/gm of the second stage, so the Miller capacitor's zero sat in the right half plane and flattened the gain.
-The nulling resistor is now 65 kOhm of rppd, which moves the zero into the left half plane. The loop crosses at 0.6 to 1.2 MHz with 60 to 77 degrees (loop_ea bench).
+The nulling resistor is now 65 kOhm of rppd, which moves the zero into the left half plane. With the wider input pair of the last note, the loop crosses at 0.9 to 1.2 MHz with 70 to 82 degrees (loop_ea bench in the clean-clone signoff run).
 
 ## Start-up fighting the error amplifier
 
 With a pull-down of W/L = 1/2 um on PG, the start-up overshot the core to VBG_RAW = 1.6 V, the amplifier pulled PG back past the release point, and the start-up kicked again, a relaxation of a few microseconds that did not settle in 60 us.
 The pull-down was strong enough to override the error amplifier.
-The pull-down is now W/L = 0.5/10 um. The amplifier always overrides it, and the core settles about 1 us after EN rises.
+The pull-down is now W/L = 0.5/10 um. The amplifier always overrides it. In a core testbench with ideal enable drive, VBG_RAW crossed 1.03 V about 1 us after EN rose at every corner.
 
 ## Floating start-up sense node
 
