@@ -18,10 +18,10 @@ cload vref 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.vbg) v(xdut.vbg_raw) i(vsup)
+save v(vref) v(xdut.xblocks.vbg) v(xdut.xblocks.vbg_raw) i(vsup)
 tran 20n 450u uic
-let vbg = v(xdut.vbg)
-let vbg_raw = v(xdut.vbg_raw)
+let vbg = v(xdut.xblocks.vbg)
+let vbg_raw = v(xdut.xblocks.vbg_raw)
 let idd = -i(vsup)
 wrdata function.dat vref vbg vbg_raw idd
 .endc

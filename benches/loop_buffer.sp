@@ -5,32 +5,16 @@ clovref buffer loop gain, opened at INN by Tian's method
 .include tian_probe.spice
 .option method=gear reltol=1e-4
 
-* Top level of clovref with the buffer loop opened between the ladder's
-* selected tap and the buffer's inverting input.
-.subckt clovref_buffer_open VDD VSS EN RSEL VREF
-xenable VDD VSS EN PDN PDN_B enable
-xcore VDD VSS PDN PDN_B PG VBG_RAW IBIAS core
-xstartup VDD VSS PG PDN PDN_B startup
-xfilter VBG_RAW VBG VSS PDN noise_filter
-xbuffer VDD VSS VBG INN VREF IBIAS PDN PDN_B buffer
-xladder VDD VSS VREF TAP RSEL range_ladder
-xtian TAP INN tian_probe
-xcw1 PG VSS cparasitic c=20f
-xcw2 VBG_RAW VSS cparasitic c=20f
-xcw3 VBG VSS cparasitic c=20f
-xcw4 IBIAS VSS cparasitic c=10f
-xcw5 INN VSS cparasitic c=10f
-xcw6 PDN VSS cparasitic c=30f
-xcw7 PDN_B VSS cparasitic c=30f
-.ends clovref_buffer_open
-
 vsup vdd 0 dc {vdd}
 ven en_drive 0 dc {en*vdd}
 ren en_drive en 1k
 vrsel rsel_drive 0 dc {rsel*vdd}
 rrsel rsel_drive rsel 1k
 
-xdut vdd 0 en rsel vref clovref_buffer_open
+* clovref with the buffer loop opened between the ladder's selected tap and
+* the buffer's inverting input, and the core loop closed.
+xdut vdd 0 en rsel vref pg pg tap inn clovref_open
+xtian tap inn tian_probe
 cload vref 0 {cload}
 
 .control
@@ -48,15 +32,15 @@ wrdata op.dat vref vbg vbg_raw
 
 * VOLTAGE INJECTION
 ac dec 20 10 100meg
-let v_return = v(xdut.tap)
-let v_forward = v(xdut.inn)
+let v_return = v(tap)
+let v_forward = v(inn)
 wrdata loop_v.dat v_return v_forward
 
 * CURRENT INJECTION
-alter @v.xdut.xtian.vinj[acmag] = 0
-alter @i.xdut.xtian.iinj[acmag] = 1
+alter @v.xtian.vinj[acmag] = 0
+alter @i.xtian.iinj[acmag] = 1
 ac dec 20 10 100meg
-let i_forward = -i(v.xdut.xtian.vinj)
+let i_forward = -i(v.xtian.vinj)
 wrdata loop_i.dat i_forward
 .endc
 .end

@@ -23,11 +23,11 @@ set wr_vecnames
 * and ngspice's own fallback stops before the filter has charged.
 optran 0 0 0 100n 300u 10u
 op
-let vbg = v(xdut.vbg)
-let vbg_raw = v(xdut.vbg_raw)
+let vbg = v(xdut.xblocks.vbg)
+let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata op.dat vref vbg vbg_raw
 ac dec 10 100 1meg
-let vbg_raw = v(xdut.vbg_raw)
+let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata psrr.dat vref vbg_raw
 .endc
 .end

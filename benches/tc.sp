@@ -34,8 +34,8 @@ foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 
   option temp=$celsius
   op
   let const.vref_t[const.point] = v(vref)
-  let const.vbg_t[const.point] = v(xdut.vbg)
-  let const.vbg_raw_t[const.point] = v(xdut.vbg_raw)
+  let const.vbg_t[const.point] = v(xdut.xblocks.vbg)
+  let const.vbg_raw_t[const.point] = v(xdut.xblocks.vbg_raw)
   let const.point = const.point + 1
 end
 setplot const

@@ -14,6 +14,7 @@ T {OUTPUT STAGE} 440 -40 0 0 0.4 0.4 {}
 T {RZ about 18 kOhm puts the zero near the output pole at 20 pF} 1200 -120 0 0 0.2 0.2 {}
 T {CC 5.4 pF sets the GBW near 3 MHz} 1200 -90 0 0 0.2 0.2 {}
 T {POWER-DOWN} -40 420 0 0 0.4 0.4 {}
+T {minimum length, MS3 twice as wide to discharge VREF and its load} -40 460 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 700 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}

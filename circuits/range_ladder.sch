@@ -11,6 +11,7 @@ T {TAP SWITCHES} 800 -40 0 0 0.4 0.4 {}
 T {NMOS alone, because both taps sit near 1.04 V (1.4 V at most during a range change), far below VDD minus VTH} 800 0 0 0 0.2 0.2 {}
 T {4u wide to keep the on-resistance noise small against the ladder} 800 30 0 0 0.2 0.2 {}
 T {RSEL INVERTERS} 800 460 0 0 0.4 0.4 {}
+T {minimum length, PMOS twice the NMOS} 800 500 0 0 0.2 0.2 {}
 T {WIRE LOADS} 300 -40 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}

@@ -71,6 +71,7 @@ C {lab_pin.sym} 220 -200 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=l36 lab=nref}
 
 T {2:1 mirror, 0.6 uA reference sink} -20 30 0 0 0.2 0.2 {}
+T {MRP, minimum size, holds nref low while PDN} -20 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -50 0 0 {name=MR l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -50 0 0 {name=l37 lab=nref}
 C {lab_pin.sym} 20 -80 0 1 {name=l38 lab=s}
@@ -88,6 +89,7 @@ C {lab_pin.sym} 620 -50 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 -20 0 1 {name=l48 lab=VSS}
 
 T {inverter, cut by PDN} 780 -480 0 0 0.2 0.2 {}
+T {minimum size, as it only switches MK. MIK holds kick low while PDN.} 780 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MIP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l49 lab=PDN}
 C {lab_pin.sym} 820 -430 0 1 {name=l50 lab=VDD}

@@ -24,8 +24,8 @@ RSEL ─────────────────────────
 | buffer | circuits/buffer.sch | two-stage Miller amplifier, PMOS input pair, NMOS output stage with a 50 uA PMOS source |
 | range_ladder | circuits/range_ladder.sch | 23 rhigh units of 4.3 kOhm, NMOS tap switches driven in antiphase from RSEL |
 | enable | circuits/enable.sch | two inverters making PDN and PDN_B from EN |
-| core | circuits/core.spice | ptat_core and error_amp, the block to be drawn |
-| clovref | circuits/clovref.spice | the top level, ports VDD VSS EN RSEL VREF |
+| core | circuits/core.spice | ptat_core and error_amp, the block to be drawn, with the amplifier's output PG_OUT and the gates on PG as separate pins |
+| clovref | circuits/clovref.spice | the top level (ports VDD VSS EN RSEL VREF), which closes both loops of clovref_open, the list of blocks and routes that the loop-gain benches probe |
 
 ## Results
 

@@ -24,7 +24,7 @@ The nulling resistor is now 65 kOhm of rppd, which moves the zero into the left 
 
 With a pull-down of W/L = 1/2 um on PG, the start-up overshot the core to VBG_RAW = 1.6 V, the amplifier pulled PG back past the release point, and the start-up kicked again, a relaxation of a few microseconds that did not settle in 60 us.
 The pull-down was strong enough to override the error amplifier.
-The pull-down is now W/L = 0.5/10 um. The amplifier always overrides it. In a core testbench with ideal enable drive, VBG_RAW crossed 1.03 V about 1 us after EN rose at every corner.
+The pull-down is now W/L = 0.5/10 um. The amplifier always overrides it. In the function bench at tt (schematic), VBG_RAW first reaches 1.03 V about 1.1 us after EN rises, rings down within about 2 us and then follows the filter's charging. The core deck used while finding this fault was not kept.
 
 ## Floating start-up sense node
 
