@@ -50,7 +50,7 @@ Every figure below comes from ngspice on the schematic netlists (xschem netlists
 
 Each cell is the worst value over the row's conditions at that corner. VBG_RAW reads 1.0424 V at tt, 1.0466 V at slow and 1.0374 V at fast.
 
-A whole `signoff run signoff/clovref.toml` through .ci/run on a clean clone (8 to 9 minutes on 8 cores in two runs on 2026-12-25) gave the same worst values, caught the planted start-up fault, and ended SIGNOFF OPEN with only the model row open. Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
+A whole `signoff run signoff/clovref.toml` through .ci/run on a clean clone (5 to 9 minutes on 8 cores in three runs on 2026-12-25, the last of commit 950716e in 5 min 5 s) gave the same worst values, caught the planted start-up fault, and ended SIGNOFF OPEN with only the model row open. Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Use
 
