@@ -156,6 +156,14 @@ def read_op(directory):
     return {name: float(table.real(name)[0]) for name in ("vref", "vbg", "vbg_raw")}
 
 
+def read_sweep(directory, name, scale, strict=True):
+    """One wrdata file of the bench, checked for its scale and for increasing points."""
+    table = read_wrdata(os.path.join(directory, name))
+    table.expect_scale(scale)
+    check_increasing(table.path, table.scale, strict)
+    return table
+
+
 # SIGNAL MEASUREMENTS
 
 def check_increasing(path, x, strict=True):
@@ -297,10 +305,8 @@ def error_pct(value, target):
 
 
 def measure_function(directory, rsel):
-    table = read_wrdata(os.path.join(directory, "function.dat"))
-    table.expect_scale("time")
+    table = read_sweep(directory, "function.dat", "time", strict=False)
     t = table.scale
-    check_increasing(table.path, t, strict=False)
     check_covers(table.path, t, FIRST_SAMPLE, END)
     vref = table.real("vref")
     vbg = table.real("vbg")
@@ -353,10 +359,8 @@ def measure_function(directory, rsel):
 
 
 def measure_restart(directory, rsel):
-    table = read_wrdata(os.path.join(directory, "restart.dat"))
-    table.expect_scale("time")
+    table = read_sweep(directory, "restart.dat", "time", strict=False)
     t = table.scale
-    check_increasing(table.path, t, strict=False)
     check_covers(table.path, t, FIRST_SAMPLE, RESTART_EVENTS[-1][1][1])
     vref = table.real("vref")
     target = TARGETS[rsel]
@@ -379,10 +383,8 @@ def measure_restart(directory, rsel):
 
 
 def measure_tc(directory, rsel):
-    table = read_wrdata(os.path.join(directory, "tc.dat"))
-    table.expect_scale("temperature")
+    table = read_sweep(directory, "tc.dat", "temperature")
     temp = table.scale
-    check_increasing(table.path, temp)
     vref = table.real("vref")
     vbg = table.real("vbg")
     vbg_raw = table.real("vbg_raw")
@@ -416,10 +418,8 @@ def guarded(op, target, names):
 
 def measure_noise(directory, rsel):
     op = read_op(directory)
-    table = read_wrdata(os.path.join(directory, "noise.dat"))
-    table.expect_scale("frequency")
+    table = read_sweep(directory, "noise.dat", "frequency")
     f = table.scale
-    check_increasing(table.path, f)
     density = table.real("onoise_spectrum")
 
     figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"]), ("vref", op["vref"])]
@@ -433,10 +433,8 @@ def measure_noise(directory, rsel):
 
 def measure_psrr(directory, rsel):
     op = read_op(directory)
-    table = read_wrdata(os.path.join(directory, "psrr.dat"))
-    table.expect_scale("frequency")
+    table = read_sweep(directory, "psrr.dat", "frequency")
     f = table.scale
-    check_increasing(table.path, f)
 
     rejections = [("psrr_10k_db", -db_at(f, table.complex("vref"), PSRR_SPOT))]
     if table.has("vbg_raw"):
@@ -450,11 +448,8 @@ def measure_psrr(directory, rsel):
 
 
 def read_loop(directory):
-    voltage_run = read_wrdata(os.path.join(directory, "loop_v.dat"))
-    current_run = read_wrdata(os.path.join(directory, "loop_i.dat"))
-    for table in (voltage_run, current_run):
-        table.expect_scale("frequency")
-        check_increasing(table.path, table.scale)
+    voltage_run = read_sweep(directory, "loop_v.dat", "frequency")
+    current_run = read_sweep(directory, "loop_i.dat", "frequency")
     f = voltage_run.scale
     if len(current_run.scale) != len(f) or np.any(np.abs(current_run.scale / f - 1) > 1e-6):
         raise MeasureError(f"{voltage_run.path} and {current_run.path} differ in frequency")

@@ -12,7 +12,7 @@ T {80u/2u in moderate inversion for about 20 nV/rtHz} 700 -380 0 0 0.2 0.2 {}
 T {load at the density of MN3, so X sits at Y and the systematic offset stays near zero} 700 260 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 440 -40 0 0 0.4 0.4 {}
 T {RZ about 18 kOhm puts the zero near the output pole at 20 pF} 1200 -120 0 0 0.2 0.2 {}
-T {CC 5.4 pF sets the GBW near 3 MHz} 1200 -90 0 0 0.2 0.2 {}
+T {CC 5.4 pF sets the GBW near 2.7 MHz (loop_buffer at tt, 20 pF)} 1200 -90 0 0 0.2 0.2 {}
 T {POWER-DOWN} -40 420 0 0 0.4 0.4 {}
 T {minimum length, MS3 twice as wide to discharge VREF and its load} -40 460 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 700 0 0 0.4 0.4 {}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {PDN and PDN_B each drive about 0.3 pF of switch gates across the macro.} -200 -320 0 0 0.2 0.2 {}
-T {PMOS 2.5x the NMOS for equal rise and fall, about 2 ns at slow.} -200 -290 0 0 0.2 0.2 {}
+T {PDN and PDN_B each carry about 0.15 pF of switch gates and routes across the macro (ngspice at tt).} -200 -320 0 0 0.2 0.2 {}
+T {PMOS 2.5x the NMOS for equal rise and fall. Edges of 1.6 ns on PDN and 0.4 ns on PDN_B at ss, -20 C, 3.0 V.} -200 -290 0 0 0.2 0.2 {}
 T {EN inverter} -60 -180 0 0 0.2 0.2 {}
 T {PDN_B inverter} 240 -180 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -250 0 0 {name=p1 lab=VDD}

@@ -7,7 +7,7 @@ E {}
 T {Typed out by gen_noise_filter.py.} -200 -190 0 0 0.2 0.2 {}
 T {Eight rhigh segments of 2 by 85 um (483 kOhm) with 20 pF set the corner near 16 kHz.} -200 -160 0 0 0.2 0.2 {}
 T {Top plate (c0) on VBG keeps the bottom plate's substrate capacitance on VSS.} -200 -130 0 0 0.2 0.2 {}
-T {1 by 0.45 um switches discharge 20 pF to 1% in under 0.2 us and leak about 10 pA each at 85 C ff.} -200 -100 0 0 0.2 0.2 {}
+T {1 by 0.45 um switches discharge 20 pF to 1% in 0.15 us at tt (0.21 us at ss, 85 C, 3.0 V) and leak about 10 pA each at 85 C ff.} -200 -100 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -250 0 0 {name=p1 lab=VBG_RAW}
 C {opin.sym} -100 -250 0 0 {name=p2 lab=VBG}
 C {iopin.sym} -200 -220 0 0 {name=p3 lab=VSS}

@@ -14,7 +14,7 @@ clovref is a buffered bandgap reference for IHP SG13G2 with two output ranges, 1
 
 ## Operation
 
-After EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about 25% of nominal, and the error amplifier then takes over. VBG_RAW passes 0.94 V about 1 us after EN rises, but is within 1% of its final value only after about 21 us at tt, because the filter's charging current loads the core's output while VBG catches up (function bench at tt, schematic, `signoff sim signoff/clovref.toml function --corner tt`, read from VBG_RAW in its data). VBG follows through the filter (483 kOhm and 20 pF, a corner of 16 kHz computed from the typical values), so VREF is within 1% about 50 us after EN rises at tt and 74 us at the slow corner. A power-down of any length, or a dip of VDD, restarts from the same state as power-up.
+After EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about 25% of nominal (set by its sizes, 2.5 uA of sense against a 0.6 uA sink), and the error amplifier then takes over. VBG_RAW passes 0.94 V about 1 us after EN rises, but is within 1% of its final value only after about 21 us at tt, because the filter's charging current loads the core's output while VBG catches up (function bench at tt, schematic, `signoff sim signoff/clovref.toml function --corner tt`, read from VBG_RAW in its data). VBG follows through the filter (483 kOhm and 20 pF, a corner of 16 kHz computed from the typical values), so VREF is within 1% about 50 us after EN rises at tt and 74 us at the slow corner. A power-down (EN low for 1 us or 1 ms) or a 5 us dip of VDD to 2.0 V restarts from the same state as power-up (restart bench, every corner).
 
 An RSEL edge moves the buffer's feedback tap. VREF settles to 0.1% within 1 us at every corner (function bench).
 
