@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test signoff check plots clean
+.PHONY: all netlist layout extract test signoff check plots records clean
 
 # FUNCTION BENCH AT TT
 # Prints VREF and the bench's figures in both ranges.
@@ -18,11 +18,45 @@ all: netlist
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+# Both configurations run even when the first fails, and the target fails if
+# either does.
+signoff: netlist layout extract
 	@mkdir -p build
-	signoff run signoff/clovref.toml 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+	status=0; \
+	signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} = 0 || status=1; \
+	signoff run signoff/clovref.toml 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} = 0 || status=1; \
+	exit $$status
 
-check: netlist test signoff
+check: netlist layout extract test signoff
+
+# DRAWN CORE
+# Magic draws the core from the script; the GDS stays in build/.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile "$(MAGICRC)" "$(CURDIR)/layout/core.tcl" < /dev/null > core.log 2>&1 \
+		|| { tail -n 30 core.log >&2; exit 1; }
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# EXTRACTED CORE FOR SIMULATION
+# Magic's netlist of the drawn core, with selft=0 on every npn13G2 as on the
+# schematic. With the kit's default self-heating node, ngspice's operating
+# point fails on the zero-current dummies and the cold core.
+extract: build/extracted/core_sim.spice
+
+build/extracted/core_sim.spice: build/layout/core.gds $(NETLISTS) circuits/core.spice
+	signoff extract -D core_netlist= signoff/core.toml core
+	sed -e '/ npn13g2 /s/$$/ selft=0/' build/extracted/core.spice > $@.tmp
+	@test "$$(grep -c ' npn13g2 .*selft=0$$' $@.tmp)" -gt 0 || { echo "$@: no npn13g2 in the extraction" >&2; exit 1; }
+	@mv $@.tmp $@
+
+# RECORDED SWEEPS
+# Long runs outside CI; each writes its figures under doc/records/.
+records: netlist layout extract
+	bash doc/records/record.sh
 
 # DATASHEET CURVES
 # Needs matplotlib. The runs are left in build/plots.

@@ -28,10 +28,12 @@ IDD_WINDOW = (150e-6, RANGE_SWITCH)
 
 # RESTART BENCH SCHEDULE (s): the edge that ends each disturbance, and the
 # window over which VREF has settled before the next one
+# Each window ends more than 150 us after its edge, so an event that never
+# settles prints at least that much.
 RESTART_EVENTS = (
-    (151e-6, (290e-6, 300e-6)),         # EN low for 1 us
-    (1300e-6, (1440e-6, 1450e-6)),      # EN low for 1 ms
-    (1455.1e-6, (1590e-6, 1600e-6)),    # VDD down to 2.0 V for 5 us
+    (151e-6, (310e-6, 320e-6)),         # EN low for 1 us
+    (1320e-6, (1480e-6, 1490e-6)),      # EN low for 1 ms
+    (1495.1e-6, (1660e-6, 1670e-6)),    # VDD down to 2.0 V for 5 us
 )
 RESTART_SETTLED = (140e-6, 150e-6)
 
@@ -41,10 +43,16 @@ GUARD = 0.05                    # VREF within 5% of target
 START_BAND = 0.01
 SETTLE_BAND = 0.001
 TC_NOMINAL = 27.0               # C
+CORE_TC_RSEL = 0                # range of the core_tc bench
 NOISE_TARGET = 2.0              # V, noise bench runs the 2.0 V range
 NOISE_SPOT = 100e3              # Hz
 NOISE_BAND = (100.0, 1e6)       # Hz
 PSRR_SPOT = 10e3                # Hz
+SHARE_SPOTS = ((1e3, "1k"), (100e3, "100k"))
+
+# instance names of the blocks in clovref_open
+BLOCKS = {"xcore": "core", "xstartup": "startup", "xfilter": "noise_filter",
+          "xbuffer": "buffer", "xladder": "range_ladder", "xenable": "enable"}
 
 NUMBER = re.compile(r"^[-+]?\d\.\d+e[-+]\d+$")
 NONFINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
@@ -304,6 +312,22 @@ def error_pct(value, target):
     return abs(value - target) / target * 100
 
 
+def event_time(t, v, edge, stop, final, target, band):
+    """Settling time of one event, and a note when it did not settle.
+
+    An event whose settled value is off target, or which is still outside its band
+    at the end of its window, is given the whole window. That is a lower bound of
+    its real settling time and longer than any limit it is held to, so the event
+    fails its row instead of dropping out of it.
+    """
+    if not near_target(final, target):
+        return stop - edge, f"VREF settles at {final:.6g} V against {target:g} V"
+    elapsed = settle_time(t, v, edge, stop, final, band)
+    if elapsed is None:
+        return stop - edge, f"VREF is still outside the band at {stop * 1e6:g} us"
+    return elapsed, None
+
+
 def measure_function(directory, rsel):
     table = read_sweep(directory, "function.dat", "time", strict=False)
     t = table.scale
@@ -339,16 +363,10 @@ def measure_function(directory, rsel):
     ]
     notes = []
     for name, edge, stop, final, target, band in events:
-        if not near_target(final, target):
-            notes.append(f"{name} at {edge * 1e6:g} us left out: VREF settles at {final:.6g} V "
-                         f"against {target:g} V")
-            continue
-        elapsed = settle_time(t, vref, edge, stop, final, band)
-        if elapsed is None:
-            notes.append(f"{name} at {edge * 1e6:g} us left out: VREF is still outside "
-                         f"the band at {stop * 1e6:g} us")
-            continue
+        elapsed, note = event_time(t, vref, edge, stop, final, target, band)
         figures.append((name, elapsed * 1e6))
+        if note:
+            notes.append(f"{name} at {edge * 1e6:g} us: {note}")
 
     # An idle circuit draws little current, so idd is reported only once VREF is up.
     if near_target(settled_start, start_target):
@@ -369,16 +387,10 @@ def measure_restart(directory, rsel):
     notes = []
     for edge, window in RESTART_EVENTS:
         final = window_mean(t, vref, *window)
-        if not near_target(final, target):
-            notes.append(f"t_restart_us at {edge * 1e6:g} us left out: VREF settles at "
-                         f"{final:.6g} V against {target:g} V")
-            continue
-        elapsed = settle_time(t, vref, edge, window[1], final, START_BAND)
-        if elapsed is None:
-            notes.append(f"t_restart_us at {edge * 1e6:g} us left out: VREF is still outside "
-                         f"the band at {window[1] * 1e6:g} us")
-            continue
+        elapsed, note = event_time(t, vref, edge, window[1], final, target, START_BAND)
         figures.append(("t_restart_us", elapsed * 1e6))
+        if note:
+            notes.append(f"t_restart_us at {edge * 1e6:g} us: {note}")
     return figures, notes
 
 
@@ -394,6 +406,27 @@ def measure_tc(directory, rsel):
     notes = []
     if near_target(vref[nominal], TARGETS[rsel]):
         figures.append(("tc_ppm", box_tc(temp, vref)))
+    else:
+        notes.append(f"tc_ppm left out: VREF is {vref[nominal]:.6g} V at {temp[nominal]:g} C")
+    return figures, notes
+
+
+def measure_core_tc(directory, rsel):
+    """Box TC of VBG_RAW, the drawn core's output, with the macro enabled around it.
+
+    The bench holds the 1.5 V range, so VREF is checked against that target.
+    """
+    rsel = CORE_TC_RSEL
+    table = read_sweep(directory, "tc.dat", "temperature")
+    temp = table.scale
+    vref = table.real("vref")
+    vbg_raw = table.real("vbg_raw")
+
+    nominal = int(np.argmin(np.abs(temp - TC_NOMINAL)))
+    figures = [("vbg_raw", vbg_raw[nominal]), ("vref", vref[nominal])]
+    notes = []
+    if near_target(vref[nominal], TARGETS[rsel]):
+        figures.append(("tc_ppm", box_tc(temp, vbg_raw)))
     else:
         notes.append(f"tc_ppm left out: VREF is {vref[nominal]:.6g} V at {temp[nominal]:g} C")
     return figures, notes
@@ -416,18 +449,124 @@ def guarded(op, target, names):
     return [f"{', '.join(names)} left out: VREF is {op['vref']:.6g} V against {target:g} V"]
 
 
+def read_ascii_raw(path):
+    """Variables and points of an ngspice ASCII raw file of real vectors."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] not in ("Variables:", "Binary:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    if index == len(lines) or lines[index] != "Variables:":
+        raise MeasureError(f"{path}: no ASCII variable list")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data, expected real")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split("\t")
+        if len(fields) < 3 or not fields[1].strip().isdigit():
+            raise MeasureError(f"{path}: garbled variable line '{line.strip()}'")
+        names.append(fields[2])
+    index += 1 + count
+    if index >= len(lines) or lines[index] != "Values:":
+        raise MeasureError(f"{path}: no Values section after {count} variables")
+
+    tokens = []
+    for line in lines[index + 1:]:
+        fields = line.split()
+        if fields:
+            tokens.append(fields[-1])
+    if len(tokens) != count * points:
+        raise MeasureError(f"{path}: {len(tokens)} values, expected {count * points}")
+    data = np.array([parse_number(token, path) for token in tokens]).reshape(points, count)
+    return names, data
+
+
+def device_totals(names):
+    """Indices of the per-device totals among ngspice's noise contributions.
+
+    A device's parts are named after its total with a suffix, such as
+    onoise_DEVICE_flicker, so a name that extends another by '_' is a part.
+    """
+    devices = [name[len("onoise_"):] for name in names
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(devices)
+    totals = {}
+    for position, name in enumerate(names):
+        device = name[len("onoise_"):]
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        stem, _, _ = device.rpartition("_")
+        while stem and stem not in known:
+            stem, _, _ = stem.rpartition("_")
+        if stem:
+            continue
+        totals.setdefault(device, position)
+    return totals
+
+
+def block_of(device):
+    """clovref block that holds a device, or 'bench' for the testbench's own."""
+    path = device.split(".")
+    if "xblocks" in path:
+        inner = path[path.index("xblocks") + 1]
+        if inner in BLOCKS:
+            return BLOCKS[inner]
+        raise MeasureError(f"noise contribution '{device}' is in no known block")
+    return "bench"
+
+
+def noise_shares(path):
+    """Share of the output noise power (%) of each block at each spot frequency."""
+    names, data = read_ascii_raw(path)
+    if not names or names[0] != "frequency":
+        raise MeasureError(f"{path}: scale is not frequency")
+    f = data[:, 0]
+    check_increasing(path, f)
+    totals = device_totals(names)
+    if not totals:
+        raise MeasureError(f"{path}: no per-device noise contributions")
+
+    shares = []
+    for spot, label in SHARE_SPOTS:
+        power = {}
+        for device, position in totals.items():
+            block = block_of(device)
+            value = loglog_at(f, np.maximum(data[:, position], 1e-30), spot) ** 2
+            power[block] = power.get(block, 0.0) + value
+        whole = sum(power.values())
+        for block in sorted(power):
+            shares.append((f"share_{label}_{block}_pct", round(100 * power[block] / whole, 3)))
+    return shares
+
+
 def measure_noise(directory, rsel):
     op = read_op(directory)
     table = read_sweep(directory, "noise.dat", "frequency")
     f = table.scale
     density = table.real("onoise_spectrum")
+    shares = noise_shares(os.path.join(directory, "noise_devices.raw"))
 
     figures = [("vbg_raw", op["vbg_raw"]), ("vbg", op["vbg"]), ("vref", op["vref"])]
     notes = guarded(op, NOISE_TARGET, ["vn_100k_nv", "vn_int_uv"])
     spot = loglog_at(f, density, NOISE_SPOT) * 1e9
     total = integrated_noise(f, density, *NOISE_BAND) * 1e6
     if not notes:
-        figures += [("vn_100k_nv", spot), ("vn_int_uv", total)]
+        figures += [("vn_100k_nv", spot), ("vn_int_uv", total)] + shares
     return figures, notes
 
 
@@ -475,6 +614,7 @@ def measure_loop(directory, rsel):
 SUBCOMMANDS = {
     "function": (measure_function, True),
     "tc": (measure_tc, True),
+    "core_tc": (measure_core_tc, False),
     "op": (measure_op, True),
     "noise": (measure_noise, False),
     "psrr": (measure_psrr, True),

@@ -25,8 +25,12 @@ op
 let vbg = v(xdut.xblocks.vbg)
 let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata op.dat vref vbg vbg_raw
-noise v(vref) vsup dec 20 100 1meg
+* The last argument asks for every device's contribution, summed by block
+* for the noise split.
+noise v(vref) vsup dec 20 100 1meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+set filetype=ascii
+write noise_devices.raw all
 .endc
 .end

@@ -19,8 +19,11 @@ set wr_vecnames
 
 * Every operating point comes from a 300 us power-up with a 10 us supply ramp,
 * so the start-up acts as on silicon. Newton alone fails on the core loop,
-* and ngspice's own fallback stops before the filter has charged.
-optran 0 0 0 100n 300u 10u
+* and ngspice's own fallback stops before the filter has charged. Newton from
+* zero finds the off state at every temperature, so each point is a power-up
+* of its own. Steps of 1 us give the same VREF to 10 uV in half the time of
+* 100 ns steps.
+optran 0 0 0 1u 300u 10u
 
 * One operating point a temperature. A .dc temp sweep carries each solution
 * over to the next point and drifted into a false state of the core loop.

@@ -12,8 +12,8 @@ C {iopin.sym} -600 -820 0 0 {name=p3 lab=PG}
 C {ipin.sym} -600 -790 0 0 {name=p4 lab=PDN}
 C {ipin.sym} -600 -760 0 0 {name=p5 lab=PDN_B}
 
-T {quarter-size copy, 2.5 uA sense} -20 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MS l=4u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {quarter-size copy of the 15u/8u mirror unit, 2.5 uA sense} -20 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MS l=8u w=3.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=PG}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}

@@ -1,10 +1,12 @@
-Design review of the first whole circuit
-========================================
+Design review
+=============
 
-The plan was reviewed once before any circuit existed. The reviewers had no
-part in the plan and worked each case by hand from the kit's model cards. The
-table below keeps every finding, what the circuit now does about it, and the
-bench or row that covers it. No limit was eased.
+The plan was reviewed once before any circuit existed (R1 to R12), and the
+first whole circuit was reviewed again on its schematics (R13 to R18). The
+reviewers had no part in the design. The first round worked each case by hand
+from the kit's model cards, the second ran single benches and a few extra
+sweeps. The table below keeps every finding, what the circuit now does about
+it, and the bench or row that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +110,61 @@ bench or row that covers it. No limit was eased.
        so VREF stays 1.5 V and 2.0 V. The switch is one pair of sg13_hv NMOS
        driven in antiphase.
      - function_typ and tc rows.
+   * - R13
+     - Mismatch tilts the untrimmed TC past 60 ppm/C. With 4-instance units
+       the tc bench over mismatch samples read 6.9 to 63.8 ppm/C at tt (one of
+       8 over) and 10.7 to 73.3 at slow (two of 6 over). The kit's 10% area
+       error per npn13G2 instance is proportional to temperature once it is
+       in dVBE, and the core multiplies it by k + VT/dVBE.
+     - serious
+     - A unit is now 16 npn13G2 instances (Q1 16, Q2 128, Q3 16, each its own
+       instance), which halves that tilt. k moved to 7.1 (35.5 kR units over
+       5 R units) for the lower current density.
+     - project row tc_mismatch (tc bench, 30 samples at tt, 2.0 V range,
+       every sample at most 60 ppm/C); `make records` keeps 30 samples at
+       slow and fast.
+   * - R14
+     - The error amplifier's loads, not its pair, made the low-frequency
+       noise: the fold sinks and PMOS loads gave 74% of VREF's noise power at
+       100 Hz at tt, the pair 8%, and the integrated noise read 136 to 151 uV.
+     - serious
+     - Fold sinks and PMOS loads are degenerated in rppd (gm R of 3 to 5),
+       the sinks get a reference of their own, the pair doubled to 320/4 um a
+       side, and the mirror unit became 15/8 um for a lower gm/ID. The noise
+       bench prints each block's share at 1 kHz and 100 kHz.
+     - noise_100k and noise_integrated (stretch) at every corner.
+   * - R15
+     - The core set the supply rejection at 10 kHz with 5 dB of margin (50.0
+       to 52.9 dB at VREF).
+     - moderate
+     - The pair's NWell was on VDD, and its junction carried ripple onto the
+       tail node and through the gate capacitance into VA and VB, where the
+       loop cannot remove it. The doubled pair made this 44 dB (see the
+       failure notes). The pair now sits in a well of its own tied to its
+       common source.
+     - psrr row at every corner in both ranges, with psrr_vbg_raw_10k_db.
+   * - R16
+     - measure.py left a start, restart or RSEL event out of its figure, with
+       a note, when VREF was off target or still outside its band at the end
+       of the window, so the other event of the same name carried the row.
+     - serious as a check
+     - Such an event now prints the length of its window, a lower bound of
+       its settling time that is longer than the row's limit. The restart
+       bench's windows were lengthened to 170 us for that.
+     - tests/test_measure.py cases of an event that drifts out of its band
+       and of a restart that settles too slowly.
+   * - R17
+     - The planned scripts of the project's own for LU.b and the wide-line
+       spacing would copy a check that signoff makes, since its DRC runs the
+       kit's decks, which hold exactly those rules.
+     - plan fault
+     - No such script is written. The pending row own-rule-scripts keeps the
+       specification's request visible and gives that reason.
+     - drc of signoff/core.toml.
+   * - R18
+     - Mismatch was drawn at tt only, and six samples at slow gave a VREF
+       sigma of about 1.5%.
+     - open
+     - 16-instance units. `make records` runs 300 samples at tt and 30 at
+       slow and fast.
+     - the mismatch record under doc/records/.

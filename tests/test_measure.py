@@ -65,6 +65,41 @@ def values(figures, name):
     return [value for key, value in figures if key == name]
 
 
+def write_raw(path, frequency, devices):
+    """An ngspice ASCII raw file of noise densities: frequency, then each named vector."""
+    names = ["frequency"] + [name for name, _ in devices]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    columns = [frequency] + [values for _, values in devices]
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{columns[0][point]:.10e}")
+        lines += [f"\t{column[point]:.10e}" for column in columns[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def NOISE_DEVICES(f):
+    """Two devices in the core, one in the buffer and a bench resistor, with their parts.
+
+    At 1 kHz the powers are core 9 + 16, buffer 25 and bench 0 (in units of 1e-18 V2/Hz);
+    at 100 kHz core 1 + 0, buffer 4.
+    """
+    core_1 = np.where(f < 1e4, 3e-9, 1e-9)
+    core_2 = np.where(f < 1e4, 4e-9, 0.0)
+    buffer = np.where(f < 1e4, 5e-9, 2e-9)
+    return [
+        ("onoise_n.xdut.xblocks.xcore.xamp.xm1.nsg13_hv_pmos", core_1),
+        ("onoise_n.xdut.xblocks.xcore.xamp.xm1.nsg13_hv_pmos_flicker", core_1 * 0.9),
+        ("onoise_q.xdut.xblocks.xcore.xptat.xq1_1.qnpn13g2", core_2),
+        ("onoise_q.xdut.xblocks.xcore.xptat.xq1_1.qnpn13g2_ib", core_2 * 0.5),
+        ("onoise_n.xdut.xblocks.xbuffer.xm1.nsg13_hv_pmos", buffer),
+        ("onoise_ren", np.zeros_like(f)),
+        ("onoise_ren_thermal", np.zeros_like(f)),
+        ("onoise_spectrum", np.sqrt(core_1 ** 2 + core_2 ** 2 + buffer ** 2)),
+    ]
+
+
 def ngspice(deck, folder):
     assert shutil.which("ngspice"), "ngspice is not installed"
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
@@ -169,6 +204,7 @@ def test_ngspice_benches_end_to_end(ngspice_files):
         [math.sqrt(white / (1 + 100)) * 1e9], rel=1e-3)
     band = white * 1e4 * (math.atan(100) - math.atan(0.01))
     assert values(figures, "vn_int_uv") == pytest.approx([math.sqrt(band) * 1e6], rel=1e-3)
+    assert values(figures, "share_100k_bench_pct") == [100.0]
 
     # tc: bottom resistor with tc1 = 1e-3
     result, figures = run("tc", ngspice_files, rsel=1)
@@ -505,9 +541,29 @@ def test_function_guard(tmp_path):
     result, figures = run("function", tmp_path, rsel=0, env_dir=True)
     assert result.returncode == 0, result.stderr
     names = {name for name, _ in figures}
-    assert names == {"vbg_raw", "vbg", "vref", "vref_error_pct"}
+    assert names == {"vbg_raw", "vbg", "vref", "vref_error_pct", "t_start_us", "settle_us"}
     assert len(values(figures, "vref_error_pct")) == 3
-    assert "left out" in result.stderr
+    assert "idd_ua left out" in result.stderr
+
+    # off target, so each event is given its whole window
+    assert values(figures, "t_start_us") == pytest.approx([190.0, 170.0])
+    assert values(figures, "settle_us") == pytest.approx([30.0, 30.0])
+
+
+def test_function_event_that_never_settles(tmp_path):
+    t, v, idd, levels, _ = function_wave(1)
+    # VREF drifting away by 2% over the last 5 us of the start window
+    creep = (t > 195e-6) & (t <= 200e-6)
+    v = v.copy()
+    v[creep] += 0.02 * levels["start"] * (t[creep] - 195e-6) / 5e-6
+    write_wrdata(tmp_path / "function.dat", "time", t,
+                 [("vref", v), ("vbg", v), ("vbg_raw", v), ("idd", idd)])
+    result, figures = run("function", tmp_path, rsel=1)
+    assert result.returncode == 0, result.stderr
+    starts = values(figures, "t_start_us")
+    assert len(starts) == 2 and starts[0] == pytest.approx(190.0)
+    assert starts[1] < 100
+    assert "still outside the band at 200 us" in result.stderr
 
 
 def test_function_short_transient_fails(tmp_path):
@@ -540,7 +596,7 @@ def test_function_first_sample(tmp_path):
 def restart_wave(rsel, taus, scale=1.0):
     """VREF recovering exponentially after each disturbance of the restart schedule."""
     target = measure.TARGETS[rsel] * scale
-    t = np.unique(np.concatenate([np.arange(0, 1600e-6, 0.05e-6), [1600e-6]]))
+    t = np.unique(np.concatenate([np.arange(0, 1670e-6, 0.05e-6), [1670e-6]]))
     v = np.full_like(t, target)
     v[t < 10e-6] = 0.0
     for (edge, _), tau, start in zip(measure.RESTART_EVENTS, taus, (0.0, 0.0, 0.8 * target)):
@@ -560,17 +616,36 @@ def test_restart_figures_in_order(tmp_path, taus):
     assert values(figures, "t_restart_us") == pytest.approx(expected, rel=2e-3)
 
 
+def test_restart_windows_exceed_the_row():
+    for edge, (_, stop) in measure.RESTART_EVENTS:
+        assert stop - edge > 150e-6
+
+
 def test_restart_guard_and_short_run(tmp_path):
     t, v = restart_wave(0, (3e-6, 3e-6, 3e-6), scale=0.9)
     write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v)])
     result, figures = run("restart", tmp_path, rsel=0)
-    assert result.returncode == 0 and values(figures, "t_restart_us") == []
-    assert "left out" in result.stderr
+    assert result.returncode == 0, result.stderr
+    windows = [(stop - edge) * 1e6 for edge, (_, stop) in measure.RESTART_EVENTS]
+    assert values(figures, "t_restart_us") == pytest.approx(windows)
+    assert "settles at" in result.stderr
 
     keep = t < 1500e-6
     write_wrdata(tmp_path / "restart.dat", "time", t[keep], [("vref", v[keep])])
     result, figures = run("restart", tmp_path, rsel=0)
     assert result.returncode != 0 and figures == []
+
+
+def test_restart_slow_event_is_not_dropped(tmp_path):
+    # the 1 ms power-down recovers with a 60 us time constant, past its window
+    t, v = restart_wave(1, (3e-6, 60e-6, 3e-6))
+    write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v)])
+    result, figures = run("restart", tmp_path, rsel=1)
+    restarts = values(figures, "t_restart_us")
+    assert len(restarts) == 3
+    edge, (_, stop) = measure.RESTART_EVENTS[1]
+    assert restarts[1] == pytest.approx((stop - edge) * 1e6)
+    assert restarts[0] < 20 and restarts[2] < 20
 
 
 # TC, OP AND NOISE GUARDS
@@ -598,6 +673,7 @@ def test_op_guard(tmp_path):
 def test_noise_guard(tmp_path):
     f = np.logspace(1, 7, 61)
     write_wrdata(tmp_path / "noise.dat", "frequency", f, [("onoise_spectrum", 1e-6 / np.sqrt(f))])
+    write_raw(tmp_path / "noise_devices.raw", f, NOISE_DEVICES(f))
     write_op(tmp_path, vref=1.5)
     result, figures = run("noise", tmp_path, rsel=0)
     assert result.returncode == 0 and values(figures, "vn_int_uv") == []
@@ -605,6 +681,72 @@ def test_noise_guard(tmp_path):
     write_op(tmp_path, vref=2.0)
     result, figures = run("noise", tmp_path)
     assert values(figures, "vn_100k_nv") == pytest.approx([1e3 / math.sqrt(1e5)])
+
+
+def shares(figures):
+    return {name: value for name, value in figures if name.startswith("share_")}
+
+
+def test_noise_shares_by_block(tmp_path):
+    f = np.logspace(2, 6, 41)
+    write_wrdata(tmp_path / "noise.dat", "frequency", f, [("onoise_spectrum", np.full_like(f, 1e-7))])
+    write_raw(tmp_path / "noise_devices.raw", f, NOISE_DEVICES(f))
+    write_op(tmp_path, vref=2.0)
+    result, figures = run("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    split = shares(figures)
+    assert split["share_1k_core_pct"] == pytest.approx(50.0)
+    assert split["share_1k_buffer_pct"] == pytest.approx(50.0)
+    assert split["share_1k_bench_pct"] == pytest.approx(0.0)
+    assert split["share_100k_core_pct"] == pytest.approx(20.0)
+    assert split["share_100k_buffer_pct"] == pytest.approx(80.0)
+
+
+def test_noise_shares_either_order(tmp_path):
+    f = np.logspace(2, 6, 41)
+    devices = NOISE_DEVICES(f)
+    write_wrdata(tmp_path / "noise.dat", "frequency", f, [("onoise_spectrum", np.full_like(f, 1e-7))])
+    write_op(tmp_path, vref=2.0)
+    write_raw(tmp_path / "noise_devices.raw", f, devices[::-1])
+    result, figures = run("noise", tmp_path)
+    assert shares(figures)["share_100k_buffer_pct"] == pytest.approx(80.0)
+
+
+def test_noise_shares_refuse_bad_files(tmp_path):
+    f = np.logspace(2, 6, 41)
+    write_wrdata(tmp_path / "noise.dat", "frequency", f, [("onoise_spectrum", np.full_like(f, 1e-7))])
+    write_op(tmp_path, vref=2.0)
+    result, figures = run("noise", tmp_path)
+    assert result.returncode != 0 and "noise_devices.raw: missing" in result.stderr
+
+    write_raw(tmp_path / "noise_devices.raw", f, NOISE_DEVICES(f))
+    text = (tmp_path / "noise_devices.raw").read_text().splitlines()
+    (tmp_path / "noise_devices.raw").write_text("\n".join(text[:-3]) + "\n")
+    result, figures = run("noise", tmp_path)
+    assert result.returncode != 0 and "values, expected" in result.stderr
+
+    write_raw(tmp_path / "noise_devices.raw", f,
+              [("onoise_n.xdut.xblocks.xmystery.xm1.nsg13_hv_pmos", np.ones_like(f))])
+    result, figures = run("noise", tmp_path)
+    assert result.returncode != 0 and "no known block" in result.stderr
+
+
+def test_core_tc_reads_vbg_raw(tmp_path):
+    temp = np.arange(-20, 86, 5.0)
+    vbg_raw = 1.043 + 2e-6 * (temp - 27)
+    vref = np.full_like(temp, 1.5)
+    write_wrdata(tmp_path / "tc.dat", "temperature", temp,
+                 [("vref", vref), ("vbg", vbg_raw), ("vbg_raw", vbg_raw)])
+    result, figures = run("core_tc", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values(figures, "tc_ppm") == pytest.approx([2e-6 * 105 / (vbg_raw.mean() * 105) * 1e6])
+    assert values(figures, "vbg_raw") == [pytest.approx(1.043 + 2e-6 * -2)]
+
+    # VREF off target: the macro is not enabled, so no figure
+    write_wrdata(tmp_path / "tc.dat", "temperature", temp,
+                 [("vref", vref * 1.2), ("vbg", vbg_raw), ("vbg_raw", vbg_raw)])
+    result, figures = run("core_tc", tmp_path)
+    assert result.returncode == 0 and values(figures, "tc_ppm") == []
 
 
 # BROKEN INPUTS ON THE COMMAND LINE

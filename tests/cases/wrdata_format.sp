@@ -21,9 +21,11 @@ ac dec 10 100 10meg
 let vbg_raw = v(vbg_raw)
 wrdata psrr.dat vref vbg_raw
 
-noise v(vref) vdd dec 50 10 10meg
+noise v(vref) vdd dec 50 10 10meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+set filetype=ascii
+write noise_devices.raw all
 
 * one operating point a temperature, written as the tc bench writes it
 setplot const

@@ -1,6 +1,6 @@
 # clovref
 
-clovref is a low-noise, range-programmable bandgap reference hard macro for IHP SG13G2. It delivers a buffered VREF of 1.5 V or 2.0 V, chosen by pin RSEL, from one 3.0 to 3.6 V supply over -20 to 85 C, into 2 to 20 pF. A PTAT core with a two-stage error amplifier makes VBG_RAW at the npn13G2 zero-TC point (about 1.042 V), an RC filter of about 16 kHz removes most of the core's noise, and a two-stage buffer with a switched rhigh ladder scales VBG to VREF. EN low cuts every bias and pulls VREF to VSS. There is no trim.
+clovref is a low-noise, range-programmable bandgap reference hard macro for IHP SG13G2. It delivers a buffered VREF of 1.5 V or 2.0 V, chosen by pin RSEL, from one 3.0 to 3.6 V supply over -20 to 85 C, into 2 to 20 pF. A PTAT core with a two-stage error amplifier makes VBG_RAW at the npn13G2 zero-TC point (about 1.044 V), an RC filter of about 16 kHz removes most of the core's noise, and a two-stage buffer with a switched rhigh ladder scales VBG to VREF. EN low cuts every bias and pulls VREF to VSS. There is no trim.
 
 ```
 EN ──► enable ── PDN, PDN_B to every block
@@ -17,14 +17,14 @@ RSEL ─────────────────────────
 
 | Block | Source | Contents |
 |---|---|---|
-| ptat_core | circuits/ptat_core.sch | Q1 (4 npn13G2), Q2 (32), Q3 (4); R of 5 and kR of 32 equal rppd units (k = 6.4); cascoded PMOS mirror of 10 uA a branch with IBIAS and NBIAS copies |
-| error_amp | circuits/error_amp.sch | folded PMOS pair (160/4 um a side), PMOS common-source second stage driving PG, 3.75 pF Miller capacitor with a 65 kOhm zero |
+| ptat_core | circuits/ptat_core.sch | units of 16 npn13G2 instances: Q1 16, Q2 128, Q3 16; R of 5 and kR of 35.5 equal rppd units (k = 7.1); cascoded PMOS mirror of 15/8 um units, 10 uA a branch, with IBIAS and NBIAS copies |
+| error_amp | circuits/error_amp.sch | folded PMOS pair (320/4 um a side) in an NWell of its own, fold sinks and mirror loads degenerated in rppd, PMOS common-source second stage of 20 uA driving PG, 3.75 pF Miller capacitor with a 65 kOhm zero |
 | startup | circuits/startup.sch | quarter-size sense copy of the core current against a 0.6 uA rhigh reference, weak PG pull-down |
 | noise_filter | circuits/noise_filter.sch | 483 kOhm rhigh and 20 pF cap_cmim, both ends held at VSS while PDN |
 | buffer | circuits/buffer.sch | two-stage Miller amplifier, PMOS input pair, NMOS output stage with a 50 uA PMOS source |
 | range_ladder | circuits/range_ladder.sch | 23 rhigh units of 4.3 kOhm, NMOS tap switches driven in antiphase from RSEL |
 | enable | circuits/enable.sch | two inverters making PDN and PDN_B from EN |
-| core | circuits/core.spice | ptat_core and error_amp, the block to be drawn, with the amplifier's output PG_OUT and the gates on PG as separate pins |
+| core | circuits/core.spice, layout/core.tcl | ptat_core and error_amp, the drawn block, with the amplifier's output PG_OUT and the gates on PG as separate pins |
 | clovref | circuits/clovref.spice | the top level (ports VDD VSS EN RSEL VREF), which closes both loops of clovref_open, the list of blocks and routes that the loop-gain benches probe |
 
 ## Results

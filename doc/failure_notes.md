@@ -1,6 +1,6 @@
 # Failure notes
 
-Design failures met while bringing up the first whole circuit, each with its cause and fix. Figures are from ngspice on the schematic netlists at the corner named.
+Design failures met while bringing up the circuit, each with its cause and fix. Figures are from ngspice on the schematic netlists at the corner named.
 
 ## Second zero-current state through PCAS
 
@@ -43,3 +43,15 @@ Every operating-point bench now sets `optran 0 0 0 100n 300u 10u`, so each opera
 The first cut read 155.5 nV/rtHz at 100 kHz at the fast corner against the limit of 150 (noise bench, 2.0 V range).
 At 85 C the filter corner rises to about 27 kHz, and the error amplifier pair (W/L = 40/4 um, about 5 uA a side) sat in moderate inversion. A pair of four times the area at the same W/L gave the same noise, so thermal noise of the pair was the cause, not flicker.
 The pair is now W/L = 160/4 um (ng = 16), which puts it in weak inversion. The fast corner reads 119.8 nV/rtHz and the core loop keeps 70 degrees.
+
+## Fold sinks in triode after degeneration
+
+The first degenerated error amplifier read 49 degrees of core-loop phase margin at tt and its fold sinks sat in triode (VDS 0.12 V against a saturation voltage of 0.29 V).
+NCAS came from one long diode, so f1 and f2 stayed near 0.57 V while the new source resistors took 0.45 V of that. A 1/60 um diode tried next pushed NCAS to 2.8 V at 85 C and the cascodes went into triode instead.
+NCAS now comes from two stacked diodes. The upper one matches the cascodes' current density and the lower one sets f1 and f2 at about 0.8 V at every corner. At fast and 85 C the sinks keep 0.27 V against 0.22 V needed and the pair keeps 0.35 V (operating points of the schematic netlist).
+
+## Supply rejection lost with the larger pair
+
+After the pair grew to 320/4 um a side, the psrr bench read 44.0 dB at 10 kHz at tt in the 2.0 V range, under the specification's 45 dB, and VBG_RAW read 48 dB. A smaller Miller capacitor raised the loop gain at 10 kHz by 8 dB and left the rejection unchanged, so the loop was not the limit.
+An AC sweep of every core node showed VA and VB still at -100 dB, while the tail node t carried a quarter of the ripple. The pair's NWell was on VDD, and its junction capacitance coupled VDD onto t. From t the gate capacitance of the pair, now twice as large, put a ripple current into VA and VB, which the loop balances by moving all three branch currents, so it reaches VBG_RAW.
+The pair now has an NWell of its own on t. The psrr bench reads 71.6 to 75.5 dB at 10 kHz over the three corners and both ranges (`signoff sim signoff/clovref.toml psrr --corner tt,slow,fast`, schematic netlist).
