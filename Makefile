@@ -42,15 +42,23 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
 
 # EXTRACTED CORE FOR SIMULATION
-# Magic's netlist of the drawn core, with selft=0 on every npn13G2 as on the
-# schematic. With the kit's default self-heating node, ngspice's operating
-# point fails on the zero-current dummies and the cold core.
+# Magic's netlist of the drawn core, changed in two ways for ngspice. Every
+# npn13G2 gets selft=0 as on the schematic, because the kit's default
+# self-heating node stops the power-up operating point. The dummy npn13G2,
+# whose four terminals are all on VSS, are left out: they carry nothing, and
+# their internal nodes made the matrix singular in about a third of the
+# mismatch samples. Their count is checked against the layout's ring.
+DUMMY_NPN := 72
+
 extract: build/extracted/core_sim.spice
 
 build/extracted/core_sim.spice: build/layout/core.gds $(NETLISTS) circuits/core.spice
 	signoff extract -D core_netlist= signoff/core.toml core
-	sed -e '/ npn13g2 /s/$$/ selft=0/' build/extracted/core.spice > $@.tmp
-	@test "$$(grep -c ' npn13g2 .*selft=0$$' $@.tmp)" -gt 0 || { echo "$@: no npn13g2 in the extraction" >&2; exit 1; }
+	@dummies=$$(grep -c '^X[0-9]* VSS VSS VSS VSS npn13g2 ' build/extracted/core.spice); \
+		test "$$dummies" = $(DUMMY_NPN) || { echo "$@: $$dummies dummy npn13g2, expected $(DUMMY_NPN)" >&2; exit 1; }
+	sed -e '/^X[0-9]* VSS VSS VSS VSS npn13g2 /d' -e '/ npn13g2 /s/$$/ selft=0/' \
+		build/extracted/core.spice > $@.tmp
+	@test "$$(grep -c ' npn13g2 .*selft=0$$' $@.tmp)" = 160 || { echo "$@: expected 160 npn13g2" >&2; exit 1; }
 	@mv $@.tmp $@
 
 # RECORDED SWEEPS
@@ -59,9 +67,11 @@ records: netlist layout extract
 	bash doc/records/record.sh
 
 # DATASHEET CURVES
-# Needs matplotlib. The runs are left in build/plots.
-plots: netlist
-	signoff sim signoff/clovref.toml function tc --corner tt --out build/plots/tt
+# Needs matplotlib. The runs are left in build/plots; the drawn core is
+# rendered with KLayout's Python module.
+plots: netlist layout extract
+	$${PYTHON_EXE:-python3} doc/render_layout.py build/layout/core.gds doc/core_layout.png
+	signoff sim signoff/clovref.toml function tc --corner tt --samples 0 --out build/plots/tt
 	signoff sim signoff/clovref.toml noise --corner tt,slow,fast --out build/plots/corners
 	python3 doc/plots.py build/plots/tt/spec build/plots/corners/spec doc
 

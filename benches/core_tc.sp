@@ -19,17 +19,18 @@ cload vref 0 10p
 set wr_singlescale
 set wr_vecnames
 * Each temperature's operating point is a 300 us power-up (see the tc
-* bench); steps of 1 us give the same VBG_RAW to 10 uV in half the time.
-optran 0 0 0 1u 300u 10u
+* bench), with the same 500 ns steps.
+optran 0 0 0 500n 300u 10u
 
 * one operating point a temperature, as in the tc bench
 setplot const
-let temperature = vector(22) * 5 - 20
-let vref_t = vector(22)
-let vbg_t = vector(22)
-let vbg_raw_t = vector(22)
+let temperature = vector(12) * 10 - 20
+let temperature[11] = 85
+let vref_t = vector(12)
+let vbg_t = vector(12)
+let vbg_raw_t = vector(12)
 let point = 0
-foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+foreach celsius -20 -10 0 10 20 30 40 50 60 70 80 85
   option temp=$celsius
   op
   let const.vref_t[const.point] = v(vref)

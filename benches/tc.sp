@@ -21,19 +21,22 @@ set wr_vecnames
 * so the start-up acts as on silicon. Newton alone fails on the core loop,
 * and ngspice's own fallback stops before the filter has charged. Newton from
 * zero finds the off state at every temperature, so each point is a power-up
-* of its own. Steps of 1 us give the same VREF to 10 uV in half the time of
-* 100 ns steps.
-optran 0 0 0 1u 300u 10u
+* of its own. Steps of 500 ns give the same VREF as 100 ns steps in half the
+* time; 1 us steps stopped with "timestep too small" in some mismatch samples.
+optran 0 0 0 500n 300u 10u
 
+* Steps of 10 C: against 5 C steps the curvature of VBG moves the box by
+* under 0.1 ppm/C, and make records keeps a sweep in 1 C steps.
 * One operating point a temperature. A .dc temp sweep carries each solution
 * over to the next point and drifted into a false state of the core loop.
 setplot const
-let temperature = vector(22) * 5 - 20
-let vref_t = vector(22)
-let vbg_t = vector(22)
-let vbg_raw_t = vector(22)
+let temperature = vector(12) * 10 - 20
+let temperature[11] = 85
+let vref_t = vector(12)
+let vbg_t = vector(12)
+let vbg_raw_t = vector(12)
 let point = 0
-foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+foreach celsius -20 -10 0 10 20 30 40 50 60 70 80 85
   option temp=$celsius
   op
   let const.vref_t[const.point] = v(vref)

@@ -55,3 +55,15 @@ NCAS now comes from two stacked diodes. The upper one matches the cascodes' curr
 After the pair grew to 320/4 um a side, the psrr bench read 44.0 dB at 10 kHz at tt in the 2.0 V range, under the specification's 45 dB, and VBG_RAW read 48 dB. A smaller Miller capacitor raised the loop gain at 10 kHz by 8 dB and left the rejection unchanged, so the loop was not the limit.
 An AC sweep of every core node showed VA and VB still at -100 dB, while the tail node t carried a quarter of the ripple. The pair's NWell was on VDD, and its junction capacitance coupled VDD onto t. From t the gate capacitance of the pair, now twice as large, put a ripple current into VA and VB, which the loop balances by moving all three branch currents, so it reaches VBG_RAW.
 The pair now has an NWell of its own on t. The psrr bench reads 71.6 to 75.5 dB at 10 kHz over the three corners and both ranges (`signoff sim signoff/clovref.toml psrr --corner tt,slow,fast`, schematic netlist).
+
+## Extracted core stuck at its first operating point
+
+The first bench on the extracted core stopped in its power-up operating point with "The temperature limiting function received NaN" and "timestep too small" (noise bench at tt).
+Magic's netlist carries no instance parameters beyond nx, so every npn13G2 had the kit's default selft = 1, and the self-heating node of a device at zero current stalls ngspice. One diode-connected npn13G2 beside a shorted one stopped the same way in a deck of a few lines.
+`make extract` adds selft = 0 to every npn13G2 of Magic's netlist, as the schematic has it, and the benches simulate that file. At the core's microamp currents the heating is far below 0.1 K.
+
+## Dummy bipolars and the mismatch samples
+
+In 10 of 30 mismatch samples of the tc bench on the extracted core, the operating point at one temperature failed with a singular matrix at internal nodes of the dummy npn13G2, and the sample read 4,900 to 63,000 ppm/C from the point that was never written.
+The 72 dummies of the bipolar rings have all four terminals on VSS. They carry nothing, but their internal nodes are only weakly tied at zero bias.
+`make extract` leaves the dummies out of the simulated netlist, after checking that exactly 72 are there. A device with every terminal on one net has no electrical effect, and LVS drops such dummies as well.
