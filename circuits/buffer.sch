@@ -12,7 +12,7 @@ T {80u/2u in moderate inversion for about 20 nV/rtHz} 700 -380 0 0 0.2 0.2 {}
 T {load at the density of MN3, so X sits at Y and the systematic offset stays near zero} 700 260 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 440 -40 0 0 0.4 0.4 {}
 T {RZ about 18 kOhm puts the zero near the output pole at 20 pF} 1200 -120 0 0 0.2 0.2 {}
-T {CC 5.4 pF sets the GBW near 2.7 MHz (loop_buffer at tt, 20 pF)} 1200 -90 0 0 0.2 0.2 {}
+T {CC 6.5 pF: loop crossing 1.24 MHz, 71.6 deg at tt, 20 pF, 2.0 V range; 5.4 pF gave 57 deg at fast process cold (loop_buffer)} 1200 -90 0 0 0.2 0.2 {}
 T {POWER-DOWN} -40 420 0 0 0.4 0.4 {}
 T {minimum length, MS3 twice as wide to discharge VREF and its load} -40 460 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 700 0 0 0.4 0.4 {}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 520 200 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1250 0 0 0 {name=RZ w=2e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -30 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 1250 30 0 0 {name=l42 lab=CM}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CC model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CC model=cap_cmim w=66.0e-6 l=66.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l43 lab=CM}
 C {lab_pin.sym} 1400 30 0 0 {name=l44 lab=VREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

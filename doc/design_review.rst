@@ -164,7 +164,8 @@ it, and the bench or row that covers it. No limit was eased.
    * - R18
      - Mismatch was drawn at tt only, and six samples at slow gave a VREF
        sigma of about 1.5%.
-     - open
+     - moderate
      - 16-instance units. `make records` runs 300 samples at tt and 30 at
-       slow and fast.
-     - the mismatch record under doc/records/.
+       slow and fast; on the extracted core they read a sigma/mean of 0.62%
+       at tt, 0.62% at slow and 0.80% at fast, worst range.
+     - the mismatch record under doc/records/, and the mismatch row in CI.

@@ -129,6 +129,20 @@ def test_tc_mismatch_worst_sample(tmp_path, reverse):
     assert "netlist column of values.csv: extracted" in text
 
 
+def test_tc_mismatch_missing_sample_is_not_a_pass(tmp_path):
+    folder = copy_case("records_tc_mismatch", tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("sample 2,61,", "sample 2,31,"))
+    output = tmp_path / "tc_mismatch.md"
+    result = run("tc_mismatch", "--config", CONFIG, "--output", str(output), f"slow={folder}")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert figures_row(text, "slow rsel=1")[7].startswith("INCOMPLETE, samples 4 gave no TC")
+    misses = text.split("## Misses")[1].split("## ")[0]
+    assert "slow rsel=1: INCOMPLETE, samples 4 gave no TC" in misses
+    assert "None. Every figure" not in text
+
+
 # BAD INPUT
 
 def test_garbled_values_fail():

@@ -438,10 +438,10 @@ def natural_key(text):
 
 
 def run_failures(runs):
-    """Runs that stopped before signoff judged anything."""
+    """Runs that stopped before giving any figure, in values.csv or in their run folders."""
     failures = []
     for run in runs:
-        if run.facts["status"] != "0" and not run.values:
+        if run.facts["status"] != "0" and not run.values and not run.from_folders:
             last = [line for line in run.log.splitlines() if line.strip()][-1:] or ["no output"]
             failures.append(f"run {run.label} stopped with status {run.facts['status']} and "
                             f"gave no figure: {last[0]}")
@@ -558,7 +558,7 @@ def record_mismatch(runs, rows):
             if stated is None:
                 result += ", no sigma/mean from signoff"
             if missing:
-                result += f", samples {spans(missing)} gave no VREF"
+                result = incomplete(result, missing) + f", samples {spans(missing)} gave no VREF"
             if any(run.from_folder(sample_row, Where(head.corner, head.conditions, sample))
                    for sample in found):
                 result += f", VREF {FROM_FOLDER}"
@@ -569,6 +569,13 @@ def record_mismatch(runs, rows):
     header = ["Where", "Samples", "Mean VREF (V)", "Sigma (mV)", "Sigma/mean", "Least (V)",
               "Greatest (V)", "Limit", "Result"]
     return table(header, body), misses
+
+
+def incomplete(result, missing):
+    """A group with samples that gave no figure is never a pass, whatever the others read."""
+    if missing and result.startswith("PASS"):
+        return "INCOMPLETE" + result.removeprefix("PASS")
+    return result
 
 
 def spans(numbers):
@@ -623,7 +630,7 @@ def record_tc_samples(runs, rows):
         if failing:
             result += f", samples {spans(failing)} over the limit"
         if missing:
-            result += f", samples {spans(missing)} gave no TC"
+            result = incomplete(result, missing) + f", samples {spans(missing)} gave no TC"
         if any(run.from_folder(row, Where(head.corner, head.conditions, sample)) for sample in found):
             result += f", TC {FROM_FOLDER}"
         if not result.startswith("PASS"):
@@ -792,7 +799,7 @@ def mismatch_page(runs, rows, corners):
 def tc_mismatch_page(runs, rows, corners):
     summary, samples, misses = record_tc_samples(runs, rows)
     return ["# Temperature coefficient over mismatch",
-            "The tc bench (-20 to 85 C in 5 C steps) is run once for each mismatch sample, "
+            "The tc bench (-20 to 80 C in 10 C steps, and 85 C) is run once for each mismatch sample, "
             "with the sample's draws held over the whole sweep. Every sample must meet the "
             f"specification's box TC of at most {rows['tc_samples']['max']:g} ppm/C.",
             runs_section(runs), "## Worst sample", summary, misses_section(misses, runs),
@@ -803,7 +810,7 @@ def tc_fine_page(runs, rows, corners):
     figures, misses = record_tc_fine(runs, rows)
     return ["# Temperature coefficient in 1 C steps",
             "The tc_fine bench is the tc bench with one operating point a degree from -20 to "
-            "85 C (106 points), so a kink between the 5 C points of the tc bench cannot hide. "
+            "85 C (106 points), so a kink between the 10 C points of the tc bench cannot hide. "
             "The box TC is measure.py's, and VREF at the ends and at 27 C is read from the "
             f"bench's tc.dat. The specification's limit is {rows['tc_fine']['max']:g} ppm/C.",
             runs_section(runs), "## Figures", figures, misses_section(misses, runs),

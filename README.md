@@ -56,15 +56,18 @@ A whole `signoff run signoff/clovref.toml` through .ci/run on a clean clone (5 t
 
 ```
 make          # netlists the schematics and runs the function bench at tt, both ranges
-make check    # what CI runs: netlists, the tests of benches/measure.py, then signoff run
+make check    # what CI runs: netlists, the drawn core and its extraction, the tests, then signoff run on both configurations
+make records  # the long sweeps outside CI, written under doc/records/ (about 1.5 hours on 8 cores)
+make plots    # the datasheet's curves and the picture of the drawn core (needs matplotlib)
 ```
 
-The project needs these tools on the path: xschem, ngspice, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/clovref.toml` runs every bench at the corners of signoff/clovref.limits.toml and judges each figure. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Python 3 with numpy and pytest, KLayout's Python module (in $PYTHON_EXE, for the layout script's rppd marker and the layout picture), and `signoff`, the sign-off command of this machine. `signoff run signoff/core.toml` judges the drawn core (DRC in the kit's decks, LVS in Magic and Netgen, extraction, and the core_tc bench); `signoff run signoff/clovref.toml` runs every bench of the macro at the corners of signoff/clovref.limits.toml, with the extracted core and the other blocks as schematics, and judges each figure. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Folder | Holds |
 |---|---|
-| circuits/ | leaf schematics and symbols, core.spice, clovref.spice, and the two scripts that typed out the regular parts of ptat_core.sch and all of noise_filter.sch |
+| circuits/ | leaf schematics and symbols, core.spice, clovref.spice, and the scripts that typed out the regular parts of ptat_core.sch (its bipolar arrays) and all of noise_filter.sch |
+| layout/ | core.tcl, the Magic script that draws the core |
 | benches/ | one ngspice deck a bench, the Tian probe, and measure.py, which turns each bench's data into figures |
-| signoff/ | clovref.toml, the locked clovref.limits.toml, and pending |
-| tests/ | tests of measure.py, their decks in cases/, and the planted fault in faults/ |
-| doc/ | the design review table, failure notes and the resistor noise check |
+| signoff/ | clovref.toml and core.toml, the locked clovref.limits.toml and core.limits.toml, and pending |
+| tests/ | tests of measure.py and of the records' summariser, their cases in cases/, and the planted faults in faults/ |
+| doc/ | the datasheet, the design review table, failure notes, the resistor noise check, the plots and their scripts, and records/ with the long sweeps |

@@ -1,6 +1,6 @@
 # clovref datasheet
 
-clovref is a buffered bandgap reference for IHP SG13G2 with two output ranges, 1.5 V and 2.0 V, chosen by RSEL. It runs from one 3.0 to 3.6 V supply over -20 to 85 C and drives 2 to 20 pF with no DC load. The guaranteed figures are the rows of the specification, and their measured values are in the results table of the README. Every curve here comes from ngspice on the schematic netlists (`make plots`, 2026-12-25), not from a layout.
+clovref is a buffered bandgap reference for IHP SG13G2 with two output ranges, 1.5 V and 2.0 V, chosen by RSEL. It runs from one 3.0 to 3.6 V supply over -20 to 85 C and drives 2 to 20 pF with no DC load. The guaranteed figures are the rows of the specification, and their measured values are in the results table of the README. Every curve and figure here comes from ngspice on the schematic netlists of the first whole circuit (`make plots`, 2026-12-25), made before the core was drawn and before its error amplifier's loads were degenerated; they have not been remade on the extracted core, whose figures are in the README's results table.
 
 ## Pins
 
@@ -32,4 +32,4 @@ The function bench reads 165 uA at tt in either range, averaged over a settled w
 
 ## Not yet covered
 
-The core is not drawn, so no figure here comes from an extracted layout, and the real-number model is not written. Both are on the pending list in signoff/pending.
+The curves and the operation figures above are not remade on the current circuit with the extracted core, and the real-number model is not written. Both are on the pending list in signoff/pending.

@@ -67,3 +67,8 @@ Magic's netlist carries no instance parameters beyond nx, so every npn13G2 had t
 In 10 of 30 mismatch samples of the tc bench on the extracted core, the operating point at one temperature failed with a singular matrix at internal nodes of the dummy npn13G2, and the sample read 4,900 to 63,000 ppm/C from the point that was never written.
 The 72 dummies of the bipolar rings have all four terminals on VSS. They carry nothing, but their internal nodes are only weakly tied at zero bias.
 `make extract` leaves the dummies out of the simulated netlist, after checking that exactly 72 are there. A device with every terminal on one net has no electrical effect, and LVS drops such dummies as well.
+
+## Buffer phase margin at fast process and cold
+
+The corner crossings of the records (fast process at -20 C and 3.6 V, extracted core) read 57.2 deg of buffer phase margin at 20 pF in the 2.0 V range, under the stretch row's 60 deg, with the loop crossing at 1.50 MHz.
+The buffer's Miller capacitor, which sets that crossing, grew from 60 by 60 um to 66 by 66 um (5.4 to 6.5 pF). The loop_buffer bench then read 63.3 deg at that crossing and 67.8 to 74.3 deg at 20 pF over tt, slow and fast, and the function bench's RSEL settling at slow moved from 0.96 to 0.97 us.

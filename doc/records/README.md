@@ -4,14 +4,15 @@ These records hold the long sweeps of clovref that CI does not run: mismatch wit
 
 | File | Record | Command | Started (UTC) | Wall time |
 |---|---|---|---|---|
-| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner tt --samples 300 -j 2 --out build/records/mismatch_tt` | 2026-12-25T14:09:22Z | 0.0 min |
-| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner slow --samples 30 -j 2 --out build/records/mismatch_slow` | 2026-12-25T14:09:23Z | 0.0 min |
-| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner fast --samples 30 -j 2 --out build/records/mismatch_fast` | 2026-12-25T14:09:23Z | 0.0 min |
-| tc_mismatch.md | Temperature coefficient over mismatch | not run yet |  |  |
-| tc_fine.md | Temperature coefficient in 1 C steps | not run yet |  |  |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner slow --at temp=85 --samples 0 -j 2 --out build/records/crossing_slow_hot` | 2026-12-25T14:34:51Z | 8.4 min |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner fast --at temp=-20 --samples 0 -j 2 --out build/records/crossing_fast_cold` | 2026-12-25T14:43:18Z | 7.4 min |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner fast --at vdd=3.0 --samples 0 -j 2 --out build/records/crossing_fast_low` | 2026-12-25T14:50:40Z | 7.0 min |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner slow --at vdd=3.6 --samples 0 -j 2 --out build/records/crossing_slow_high` | 2026-12-25T14:57:37Z | 10.1 min |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ss_bcs_hot --samples 0 -j 2 --out build/records/crossing_ss_bcs_hot` | 2026-12-25T15:07:44Z | 13.9 min |
-| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ff_wcs_cold --samples 0 -j 2 --out build/records/crossing_ff_wcs_cold` | 2026-12-25T15:21:36Z | 16.1 min |
+| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner tt --samples 300 -j 8 --out build/records/mismatch_tt` | 2026-12-25T17:26:47Z | 26.1 min |
+| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner slow --samples 30 -j 8 --out build/records/mismatch_slow` | 2026-12-25T17:52:56Z | 4.3 min |
+| [mismatch.md](mismatch.md) | VREF mismatch | `signoff sim doc/records/crossings.toml mismatch --corner fast --samples 30 -j 8 --out build/records/mismatch_fast` | 2026-12-25T17:57:12Z | 2.1 min |
+| [tc_mismatch.md](tc_mismatch.md) | Temperature coefficient over mismatch | `signoff sim doc/records/crossings.toml tc_samples --corner slow --samples 30 -j 8 --out build/records/tc_mismatch_slow` | 2026-12-25T16:33:11Z | 12.7 min |
+| [tc_mismatch.md](tc_mismatch.md) | Temperature coefficient over mismatch | `signoff sim doc/records/crossings.toml tc_samples --corner fast --samples 30 -j 8 --out build/records/tc_mismatch_fast` | 2026-12-25T16:45:52Z | 7.3 min |
+| [tc_fine.md](tc_fine.md) | Temperature coefficient in 1 C steps | `signoff sim doc/records/crossings.toml tc_fine --corner tt,slow,fast --samples 0 -j 8 --out build/records/tc_fine` | 2026-12-25T16:53:10Z | 33.6 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner slow --at temp=85 --samples 0 -j 8 --out build/records/crossing_slow_hot` | 2026-12-25T18:02:01Z | 1.8 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner fast --at temp=-20 --samples 0 -j 8 --out build/records/crossing_fast_cold` | 2026-12-25T18:03:46Z | 1.9 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner fast --at vdd=3.0 --samples 0 -j 8 --out build/records/crossing_fast_low` | 2026-12-25T18:05:43Z | 1.6 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner slow --at vdd=3.6 --samples 0 -j 8 --out build/records/crossing_slow_high` | 2026-12-25T18:07:19Z | 9.0 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ss_bcs_hot --samples 0 -j 8 --out build/records/crossing_ss_bcs_hot` | 2026-12-25T18:16:18Z | 2.3 min |
+| [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ff_wcs_cold --samples 0 -j 8 --out build/records/crossing_ff_wcs_cold` | 2026-12-25T18:18:38Z | 2.9 min |
