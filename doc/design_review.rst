@@ -120,6 +120,8 @@ it, and the bench or row that covers it. No limit was eased.
      - A unit is now 16 npn13G2 instances (Q1 16, Q2 128, Q3 16, each its own
        instance), which halves that tilt. k moved to 7.1 (35.5 kR units over
        5 R units) for the lower current density.
+       On the extracted core, 30 samples read at worst 41.9 ppm/C at tt
+       (CI), and 59.98 ppm/C at slow (29 of 30) and 43.4 at fast (records).
      - project row tc_mismatch (tc bench, 30 samples at tt, 2.0 V range,
        every sample at most 60 ppm/C); `make records` keeps 30 samples at
        slow and fast.
@@ -132,6 +134,11 @@ it, and the bench or row that covers it. No limit was eased.
        the sinks get a reference of their own, the pair doubled to 320/4 um a
        side, and the mirror unit became 15/8 um for a lower gm/ID. The noise
        bench prints each block's share at 1 kHz and 100 kHz.
+       On the extracted core the integrated noise reads 99.6, 91.4 and
+       113.7 uV and the spot noise at 100 kHz 80.4, 68.4 and 110.5
+       nV/rtHz at tt, slow and fast (CI); the core still gives 82% of the
+       noise power at 1 kHz at tt (by block; the split inside the core
+       was not rerun).
      - noise_100k and noise_integrated (stretch) at every corner.
    * - R15
      - The core set the supply rejection at 10 kHz with 5 dB of margin (50.0

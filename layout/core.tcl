@@ -4,7 +4,7 @@ namespace eval bjt {
     variable pins                   ;# net {x y} on core_bjt's top edge
 }
 
-# HELPERS
+# DRAWING PROCEDURES
 
 proc bjt::rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -336,7 +336,7 @@ namespace eval amp {
     variable nwell {}       ;# body net, then the boxes of its rows
 }
 
-# GEOMETRY HELPERS
+# GEOMETRY PROCEDURES
 
 proc amp::snap {value} {
     variable grid

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 
 
-# HELPERS
+# SHARED CODE
 
 def write_wrdata(path, scale_name, scale, vectors):
     """Write a file in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""

@@ -29,35 +29,43 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (xschem netlists of the leaf schematics, with the kit's devices and estimated wire loads), through `signoff sim signoff/clovref.toml BENCH --corner C` on 2026-12-25. Nothing here comes from a layout or from a model. Limits are those of the specification.
+Every figure below comes from the clean-clone CI run of commit c0864d0 on 2026-12-25 (`.ci/run`, which runs `make check`: 23 min on 8 cores, ending SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/clovref.toml with only the model row open). In every bench the core (ptat_core and error_amp) is the netlist extracted by Magic from the drawn layout, with the other blocks as xschem netlists of their schematics (the kit's devices and estimated wire loads). Nothing here comes from the model. Limits are those of the specification; the tc_mismatch, restart and core_tc rows are the project's own.
 
-| Row of the specification | Limit | tt | slow | fast |
+| Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.11% | 0.30% | 0.59% |
-| Start-up to 1% after the ramp, start and restart (function) | at most 150 us | 49.3 us | 74.0 us | 30.1 us |
-| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.76 us | 0.96 us | 0.60 us |
-| Supply current, enabled (function) | at most 200 uA at tt | 165 uA | 126 uA (not judged) | 219 uA (not judged) |
-| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 85.7 | 70.4 | 119.8 |
-| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 136 uV | 122 uV | 151 uV |
-| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 6.6 | 17.1 | 14.8 |
-| Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 1.06% | tt only | tt only |
-| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 50.0 dB | 50.4 dB | 50.0 dB |
-| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 76.3 | 81.6 | 69.9 |
-| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 65.2 | 66.8 | 61.8 |
-| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 65.2 | 66.8 | 61.8 |
+| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.025% | 0.40% | 0.43% |
+| Start-up to 1% after the ramp (function) | at most 150 us | 50.4 us | 75.8 us | 30.8 us |
+| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.78 us | 0.97 us | 0.65 us |
+| Supply current, enabled (function) | at most 200 uA at tt | 179.5 uA | not judged | not judged |
+| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 80.4 | 68.4 | 110.5 |
+| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 99.6 uV | 91.4 uV | 113.7 uV |
+| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 7.0 | 21.1 | 11.8 |
+| Box TC of each of 30 mismatch samples, 2.0 V range, 3.3 V (tc_mismatch) | at most 60 ppm/C | 41.9 (worst sample) | records | records |
+| Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 0.69% | records | records |
+| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 69.6 dB | 70.7 dB | 69.3 dB |
+| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 79.2 | 85.2 | 76.0 |
+| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.6 | 73.2 | 67.8 |
+| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.6 | 73.2 | 67.8 |
 | Model against transistors (model) | at most 3 mV | not built | | |
-| Restart after 1 us and 1 ms EN-low pulses and a supply dip (restart, project row) | at most 150 us | 49.4 us | 73.9 us | 30.1 us |
+| Restart after 1 us and 1 ms EN-low pulses and a supply dip (restart) | at most 150 us | 50.3 us | 75.5 us | 30.8 us |
+| VBG_RAW box TC of the extracted core, 3.0 and 3.6 V (core_tc, signoff/core.toml) | at most 60 ppm/C | 6.8 | 20.8 | 11.5 |
 
-Each cell is the worst value over the row's conditions at that corner. VBG_RAW reads 1.0424 V at tt, 1.0466 V at slow and 1.0374 V at fast.
+Each cell is the worst value over the row's conditions at that corner. The same run caught both planted faults (the open start-up pull-down failed the startup row, and the Q2 emitter left off its strap failed LVS).
 
-A whole `signoff run signoff/clovref.toml` through .ci/run on a clean clone (5 to 9 minutes on 8 cores in three runs on 2026-12-25, the last of commit 950716e in 5 min 5 s) gave the same worst values, caught the planted start-up fault, and ended SIGNOFF OPEN with only the model row open. Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
+The drawn core is 174.5 by 331.6 um, 57,871 um2 (core.area_um2 of signoff/core.toml), with zero DRC errors in the kit's decks and an LVS match in Magic and Netgen (252 devices and 8 ports). `make layout` draws it from layout/core.tcl.
+
+![The drawn core](doc/core_layout.png)
+
+The long sweeps of `make records` are in doc/records/, each with its command, date and netlist (the same extracted core). Mismatch over 300 samples at tt and 30 at slow and fast reads 0.62%, 0.62% and 0.80% sigma over mean. The TC of 30 mismatch samples reads at worst 59.98 ppm/C at slow (29 of 30 samples; sample 30 stopped in ngspice) and 43.4 ppm/C at fast. The 1 C sweep reads 6.99, 21.14 and 11.76 ppm/C at worst at tt, slow and fast. At the six corner crossings every row is met, except that one loop_buffer run of the slow process at 3.6 V stopped in ngspice, and supply current, which the specification holds at tt only, reads up to 236.6 uA with the fast process hot at 3.0 V. The mismatch, TC-over-mismatch and 1 C records were run before the buffer's Miller capacitor grew from 5.4 to 6.5 pF (see the failure notes); they are operating points, which a capacitor does not move. The crossings were run after it.
+
+Rows not met, records that stopped, and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Use
 
 ```
 make          # netlists the schematics and runs the function bench at tt, both ranges
 make check    # what CI runs: netlists, the drawn core and its extraction, the tests, then signoff run on both configurations
-make records  # the long sweeps outside CI, written under doc/records/ (about 1.5 hours on 8 cores)
+make records  # the long sweeps outside CI, written under doc/records/ (about 1 h 45 min on 8 cores)
 make plots    # the datasheet's curves and the picture of the drawn core (needs matplotlib)
 ```
 

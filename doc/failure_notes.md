@@ -72,3 +72,8 @@ The 72 dummies of the bipolar rings have all four terminals on VSS. They carry n
 
 The corner crossings of the records (fast process at -20 C and 3.6 V, extracted core) read 57.2 deg of buffer phase margin at 20 pF in the 2.0 V range, under the stretch row's 60 deg, with the loop crossing at 1.50 MHz.
 The buffer's Miller capacitor, which sets that crossing, grew from 60 by 60 um to 66 by 66 um (5.4 to 6.5 pF). The loop_buffer bench then read 63.3 deg at that crossing and 67.8 to 74.3 deg at 20 pF over tt, slow and fast, and the function bench's RSEL settling at slow moved from 0.96 to 0.97 us.
+
+## Power-up transients that went to NaN (open)
+
+Two runs of the records stopped in the power-up transient that gives each bench its operating point: sample 30 of the TC-over-mismatch record at slow, at 85 C, and the loop_buffer run of the slow process at -20 C and 3.6 V with 20 pF in the 2.0 V range. Every node, even EN behind its 1 kOhm source, read NaN, and ngspice reported "timestep too small" with trouble at the first Q3 npn13G2 of the extracted core. The other 29 samples and the other three loop_buffer runs of that crossing converged.
+For the mismatch sample, steps of 1 us, itl4 of 40 or 100, and rshunt of 1e15 Ohm stopped the same way; 250 ns steps converged and gave 22.1 ppm/C. The loop_buffer run had 100 ns steps already, so the step alone is not the cause. The cause is not found and nothing is changed; both runs are on the pending list, and CI's runs, with the same fixed seeds and netlists, all converge.
