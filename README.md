@@ -29,7 +29,7 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c0864d0 on 2026-12-25 (`.ci/run`, which runs `make check`: 23 min on 8 cores, ending SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/clovref.toml with only the model row open). In every bench the core (ptat_core and error_amp) is the netlist extracted by Magic from the drawn layout, with the other blocks as xschem netlists of their schematics (the kit's devices and estimated wire loads). Nothing here comes from the model. Limits are those of the specification; the tc_mismatch, restart and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit c0864d0 on 2026-12-25 (`.ci/run`, which runs `make check`: 23 min on 8 cores, and 22 min with the same figures on commit 7ddf815, which changed only documents, comments and the pending list; ending SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/clovref.toml with only the model row open). In every bench the core (ptat_core and error_amp) is the netlist extracted by Magic from the drawn layout, with the other blocks as xschem netlists of their schematics (the kit's devices and estimated wire loads). Nothing here comes from the model. Limits are those of the specification; the tc_mismatch, restart and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
