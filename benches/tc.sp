@@ -1,6 +1,9 @@
 clovref temperature coefficient, box method
 
-.param vdd=3.3 rsel=0 en=1
+* One deck for three benches: tc (VREF, 10 C steps), core_tc (VBG_RAW of the
+* extracted core, same sweep) and the records' tc_fine (tstep = 1, 1 C steps).
+.param vdd=3.3 rsel=0 en=1 tstep=10
+.csparam tc_step={tstep}
 .include ../circuits/clovref.spice
 .option method=gear reltol=1e-4
 
@@ -10,6 +13,8 @@ ren en_drive en 1k
 vrsel rsel_drive 0 dc {rsel*vdd}
 rrsel rsel_drive rsel 1k
 
+* The core is loaded as in use: start-up on PG, the filter and buffer on
+* VBG_RAW and IBIAS, and the ladder closing the buffer loop.
 xdut vdd 0 en rsel vref clovref
 cload vref 0 10p
 
@@ -25,19 +30,22 @@ set wr_vecnames
 * time; 1 us steps stopped with "timestep too small" in some mismatch samples.
 optran 0 0 0 500n 300u 10u
 
-* Steps of 10 C: against 5 C steps the curvature of VBG moves the box by
-* under 0.1 ppm/C, and make records keeps a sweep in 1 C steps.
+* Points from -20 C in steps of tstep, and 85 C last. Steps of 10 C: against
+* 5 C steps the curvature of VBG moves the box by under 0.1 ppm/C, and make
+* records keeps a sweep in 1 C steps.
 * One operating point a temperature. A .dc temp sweep carries each solution
 * over to the next point and drifted into a false state of the core loop.
 setplot const
-let temperature = vector(12) * 10 - 20
-let temperature[11] = 85
-let vref_t = vector(12)
-let vbg_t = vector(12)
-let vbg_raw_t = vector(12)
+let npoint = ceil(105 / tc_step) + 1
+let temperature = vector(npoint) * tc_step - 20
+let temperature[npoint - 1] = 85
+let vref_t = vector(npoint)
+let vbg_t = vector(npoint)
+let vbg_raw_t = vector(npoint)
 let point = 0
-foreach celsius -20 -10 0 10 20 30 40 50 60 70 80 85
-  option temp=$celsius
+while const.point < const.npoint
+  let celsius = const.temperature[const.point]
+  option temp=$&celsius
   op
   let const.vref_t[const.point] = v(vref)
   let const.vbg_t[const.point] = v(xdut.xblocks.vbg)

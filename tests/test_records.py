@@ -87,12 +87,16 @@ def test_where_of_values_and_folders_agree():
 
 # RECORDS FROM A KNOWN VALUES.CSV
 
-def test_mismatch_record(tmp_path):
+def mismatch_record(tmp_path, case):
+    """The mismatch record of one case's run, which must be written."""
     output = tmp_path / "mismatch.md"
-    result = run("mismatch", "--config", CONFIG, "--output", str(output),
-                 f"tt={CASES / 'records_mismatch'}")
+    result = run("mismatch", "--config", CONFIG, "--output", str(output), f"tt={CASES / case}")
     assert result.returncode == 0, result.stderr
-    text = output.read_text()
+    return output.read_text()
+
+
+def test_mismatch_record(tmp_path):
+    text = mismatch_record(tmp_path, "records_mismatch")
     assert figures_row(text, "tt rsel=0") == [
         "tt rsel=0", "4 of 4", "1.505", "12.910", "0.858%", "1.49", "1.52", "1.5%", "PASS"]
     assert figures_row(text, "tt rsel=1")[1:5] == ["3 of 4", "2.00333", "25.166", "1.256%"]
@@ -192,11 +196,7 @@ def test_index_lists_each_command(tmp_path):
 
 
 def test_run_that_stopped_is_written_down(tmp_path):
-    output = tmp_path / "mismatch.md"
-    result = run("mismatch", "--config", CONFIG, "--output", str(output),
-                 f"tt={CASES / 'records_failed'}")
-    assert result.returncode == 0, result.stderr
-    text = output.read_text()
+    text = mismatch_record(tmp_path, "records_failed")
     assert "run tt stopped with status 2 and gave no figure: SIGNOFF ERROR" in text
     assert figures_row(text, "tt rsel=0")[1] == "0 of 300"
     assert "samples 1-300 gave no VREF" in text

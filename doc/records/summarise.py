@@ -784,16 +784,22 @@ def main(argv=None):
     return 0
 
 
+def figures_page(title, intro, runs, figures, misses):
+    """A record of one figures table: runs, figures, misses and signoff's own lines."""
+    return [title, intro, runs_section(runs), "## Figures", figures,
+            misses_section(misses, runs), signoff_section(runs)]
+
+
 def mismatch_page(runs, rows, corners):
     figures, misses = record_mismatch(runs, rows)
-    return ["# VREF mismatch",
-            "VREF is read from the mismatch bench's operating point after a 300 us power-up, "
-            "one run a sample with fixed seeds. Sigma is the sample sigma (n - 1), as signoff "
-            "states it, and each sigma/mean is checked against signoff's own figure. "
-            f"The specification's limit is sigma/mean of at most "
-            f"{rows['mismatch']['max'] * 100:g}%.",
-            runs_section(runs), "## Figures", figures, misses_section(misses, runs),
-            signoff_section(runs)]
+    return figures_page(
+        "# VREF mismatch",
+        "VREF is read from the mismatch bench's operating point after a 300 us power-up, "
+        "one run a sample with fixed seeds. Sigma is the sample sigma (n - 1), as signoff "
+        "states it, and each sigma/mean is checked against signoff's own figure. "
+        f"The specification's limit is sigma/mean of at most "
+        f"{rows['mismatch']['max'] * 100:g}%.",
+        runs, figures, misses)
 
 
 def tc_mismatch_page(runs, rows, corners):
@@ -808,13 +814,13 @@ def tc_mismatch_page(runs, rows, corners):
 
 def tc_fine_page(runs, rows, corners):
     figures, misses = record_tc_fine(runs, rows)
-    return ["# Temperature coefficient in 1 C steps",
-            "The tc_fine bench is the tc bench with one operating point a degree from -20 to "
-            "85 C (106 points), so a kink between the 10 C points of the tc bench cannot hide. "
-            "The box TC is measure.py's, and VREF at the ends and at 27 C is read from the "
-            f"bench's tc.dat. The specification's limit is {rows['tc_fine']['max']:g} ppm/C.",
-            runs_section(runs), "## Figures", figures, misses_section(misses, runs),
-            signoff_section(runs)]
+    return figures_page(
+        "# Temperature coefficient in 1 C steps",
+        "The tc_fine bench is the tc bench with one operating point a degree from -20 to "
+        "85 C (106 points), so a kink between the 10 C points of the tc bench cannot hide. "
+        "The box TC is measure.py's, and VREF at the ends and at 27 C is read from the "
+        f"bench's tc.dat. The specification's limit is {rows['tc_fine']['max']:g} ppm/C.",
+        runs, figures, misses)
 
 
 def crossings_page(runs, rows, corners):

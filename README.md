@@ -75,7 +75,7 @@ The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Pytho
 |---|---|
 | circuits/ | leaf schematics and symbols, core.spice, clovref.spice, and the scripts that typed out the regular parts of ptat_core.sch (its bipolar arrays) and all of noise_filter.sch |
 | layout/ | core.tcl, the Magic script that draws the core |
-| benches/ | one ngspice deck a bench, the Tian probe, and measure.py, which turns each bench's data into figures |
+| benches/ | one ngspice deck a bench (tc.sp serves tc, core_tc and the records' tc_fine, by its step parameter), the Tian probe, and measure.py, which turns each bench's data into figures |
 | signoff/ | clovref.toml and core.toml, the locked clovref.limits.toml and core.limits.toml, and pending |
 | tests/ | tests of measure.py and of the records' summariser, their cases in cases/, and the planted faults in faults/ |
 | doc/ | the datasheet, the design review table, failure notes, the resistor noise check, the plots and their scripts, and records/ with the long sweeps |
