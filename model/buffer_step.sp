@@ -1,0 +1,29 @@
+clovref model: RSEL steps and power-down of the buffer and ladder
+
+.option method=gear reltol=1e-4
+
+* RSEL up at 5 us and down at 15 us, EN low at 25 us
+vsup vdd 0 dc {vdd}
+vin vbg 0 dc {vbg_corner}
+iin vdd ibias dc {ibias_corner}
+ven en_drive 0 pwl(0 {vdd} 25u {vdd} 25.01u 0)
+ren en_drive en 1k
+vrsel rsel_drive 0 pwl(0 0 5u 0 5.01u {vdd} 15u {vdd} 15.01u 0)
+rrsel rsel_drive rsel 1k
+
+xenable vdd 0 en pdn pdn_b enable
+xbuffer vdd 0 vbg inn vref ibias pdn pdn_b buffer
+xladder vdd 0 vref inn rsel range_ladder
+xcw4 ibias 0 cparasitic c=10f
+xcw5 inn 0 cparasitic c=10f
+cload vref 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref)
+tran 2n 35u
+let vref = v(vref)
+wrdata buffer_step.dat vref
+.endc
+.end
