@@ -127,25 +127,32 @@ def write_parameters(path, parameters, header):
                 handle.write(f"{name} {index} {value:.12g}\n")
 
 
-def read_parameters(path):
-    parameters = {}
+def read_rows(path, types):
+    """Line number and converted fields of each line that is neither blank nor a comment."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ModelError(f"{path}: unreadable ({error})") from None
+    rows = []
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
         try:
-            name, index, value = fields[0], int(fields[1]), float(fields[2])
-        except (IndexError, ValueError):
+            if len(fields) != len(types):
+                raise ValueError
+            rows.append((number, [kind(field) for kind, field in zip(types, fields)]))
+        except ValueError:
             raise ModelError(f"{path}:{number}: garbled line '{line}'") from None
-        if len(fields) != 3:
-            raise ModelError(f"{path}:{number}: garbled line '{line}'")
+    if not rows:
+        raise ModelError(f"{path}: no data")
+    return rows
+
+
+def read_parameters(path):
+    parameters = {}
+    for _, (name, index, value) in read_rows(path, (str, int, float)):
         parameters.setdefault(name, {})[index] = value
-    if not parameters:
-        raise ModelError(f"{path}: no parameters")
     return parameters
 
 
@@ -371,21 +378,10 @@ def run_model(directory, parameters_path, temperatures, vdd):
 
 def read_model_points(path):
     points = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: unreadable ({error})") from None
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        try:
-            rsel, temperature, vref = int(fields[0]), float(fields[1]), float(fields[2])
-        except (IndexError, ValueError):
-            raise ModelError(f"{path}:{number}: garbled line '{line}'") from None
-        if len(fields) != 3 or rsel not in (0, 1) or not math.isfinite(vref):
-            raise ModelError(f"{path}:{number}: garbled line '{line}'")
+    for number, (rsel, temperature, vref) in read_rows(path, (int, float, float)):
+        if rsel not in (0, 1) or not math.isfinite(vref):
+            raise ModelError(f"{path}:{number}: garbled line")
         points[(rsel, round(temperature, 3))] = vref
-    if not points:
-        raise ModelError(f"{path}: no points")
     return points
 
 

@@ -125,7 +125,7 @@ def test_model_points_refuse_garbled_lines(tmp_path):
     with pytest.raises(ModelError, match="garbled"):
         characterise.read_model_points(path)
     path.write_text("")
-    with pytest.raises(ModelError, match="no points"):
+    with pytest.raises(ModelError, match="no data"):
         characterise.read_model_points(path)
 
 
