@@ -1,6 +1,6 @@
 clovref function: power-up, range change, power-down and restart
 
-.param vdd=3.3 rsel=0
+.param vdd=3.3 rsel=0 cload=10p
 .include ../circuits/clovref.spice
 .option method=gear reltol=1e-4
 
@@ -13,7 +13,7 @@ vrsel rsel_drive 0 pwl(0 {rsel*vdd} 200u {rsel*vdd} 200.01u {(1-rsel)*vdd} 230u 
 rrsel rsel_drive rsel 1k
 
 xdut vdd 0 en rsel vref clovref
-cload vref 0 10p
+cload vref 0 {cload}
 
 .control
 set wr_singlescale

@@ -48,6 +48,7 @@ NOISE_TARGET = 2.0              # V, noise bench runs the 2.0 V range
 NOISE_SPOT = 100e3              # Hz
 NOISE_BAND = (100.0, 1e6)       # Hz
 PSRR_SPOT = 10e3                # Hz
+PSRR_SPOTS = ((PSRR_SPOT, "10k"), (100e3, "100k"), (1e6, "1m"))
 SHARE_SPOTS = ((1e3, "1k"), (100e3, "100k"))
 
 # instance names of the blocks in clovref_open
@@ -575,7 +576,8 @@ def measure_psrr(directory, rsel):
     table = read_sweep(directory, "psrr.dat", "frequency")
     f = table.scale
 
-    rejections = [("psrr_10k_db", -db_at(f, table.complex("vref"), PSRR_SPOT))]
+    vref = table.complex("vref")
+    rejections = [(f"psrr_{label}_db", -db_at(f, vref, spot)) for spot, label in PSRR_SPOTS]
     if table.has("vbg_raw"):
         rejections.append(("psrr_vbg_raw_10k_db", -db_at(f, table.complex("vbg_raw"), PSRR_SPOT)))
 

@@ -26,7 +26,7 @@ op
 let vbg = v(xdut.xblocks.vbg)
 let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata op.dat vref vbg vbg_raw
-ac dec 10 100 1meg
+ac dec 10 100 10meg
 let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata psrr.dat vref vbg_raw
 .endc

@@ -196,6 +196,10 @@ def test_ngspice_benches_end_to_end(ngspice_files):
         [-20 * math.log10(2 / 3 / math.sqrt(2))], abs=0.01)
     assert values(figures, "psrr_vbg_raw_10k_db") == pytest.approx(
         [-20 * math.log10(1.04 / 3 / math.sqrt(2))], abs=0.01)
+    assert values(figures, "psrr_100k_db") == pytest.approx(
+        [-20 * math.log10(2 / 3 / math.sqrt(101))], abs=0.01)
+    assert values(figures, "psrr_1m_db") == pytest.approx(
+        [-20 * math.log10(2 / 3 / math.sqrt(10001))], abs=0.01)
 
     # noise: 4kTR through the same pole, integrated in closed form
     result, figures = run("noise", ngspice_files)
@@ -342,7 +346,41 @@ def test_psrr_sign_and_guard(tmp_path):
     result, figures = run("psrr", tmp_path, rsel=1)
     assert result.returncode == 0
     assert values(figures, "psrr_10k_db") == []
+    assert values(figures, "psrr_100k_db") == [] and values(figures, "psrr_1m_db") == []
     assert values(figures, "vref") == [1.5]
+
+
+def test_psrr_spots(tmp_path):
+    # rejection falling 20 dB a decade from 80 dB at 10 kHz, on a grid that misses each spot
+    f = np.logspace(2, 7.05, 37)
+    h = 1e-4 * f / 1e4 * np.exp(1j * (0.5 + f / 1e7))
+    write_wrdata(tmp_path / "psrr.dat", "frequency", f, [("vref", h)])
+    write_op(tmp_path, vref=2.0)
+    result, figures = run("psrr", tmp_path, rsel=1)
+    assert result.returncode == 0, result.stderr
+    assert values(figures, "psrr_10k_db") == pytest.approx([80.0], abs=1e-6)
+    assert values(figures, "psrr_100k_db") == pytest.approx([60.0], abs=1e-6)
+    assert values(figures, "psrr_1m_db") == pytest.approx([40.0], abs=1e-6)
+    assert values(figures, "psrr_vbg_raw_10k_db") == []
+
+
+def test_psrr_short_sweep_fails(tmp_path):
+    f = np.logspace(2, 5.7, 38)
+    write_wrdata(tmp_path / "psrr.dat", "frequency", f, [("vref", np.full(38, 1e-3 + 0j))])
+    write_op(tmp_path, vref=2.0)
+    result, figures = run("psrr", tmp_path, rsel=1)
+    assert result.returncode != 0 and "outside the sweep" in result.stderr and figures == []
+
+
+def test_psrr_garbled_line_fails(tmp_path):
+    f = np.logspace(2, 7, 51)
+    write_wrdata(tmp_path / "psrr.dat", "frequency", f, [("vref", np.full(51, 1e-3 + 0j))])
+    lines = (tmp_path / "psrr.dat").read_text().splitlines()
+    lines[41] = lines[41].replace("e-03", "e-0x", 1)
+    (tmp_path / "psrr.dat").write_text("\n".join(lines) + "\n")
+    write_op(tmp_path, vref=2.0)
+    result, figures = run("psrr", tmp_path, rsel=1)
+    assert result.returncode != 0 and "psrr.dat:42" in result.stderr and figures == []
 
 
 def test_psrr_real_column_fails(tmp_path):
