@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout extract test signoff check plots records clean
+.PHONY: all netlist layout extract test signoff check plots records model-records clean
 
 # FUNCTION BENCH AT TT
 # Prints VREF and the bench's figures in both ranges.
@@ -66,14 +66,27 @@ build/extracted/core_sim.spice: build/layout/core.gds $(NETLISTS) circuits/core.
 records: netlist layout extract
 	bash doc/records/record.sh
 
+# The model's TC and 0.1 to 10 Hz noise, from parameter files that the model
+# bench fits at each corner (about 15 min).
+model-records: netlist layout extract
+	bash doc/records/record.sh model_tc model_noise
+
 # DATASHEET CURVES
 # Needs matplotlib. The runs are left in build/plots; the drawn core is
-# rendered with KLayout's Python module.
+# rendered with KLayout's Python module. Both tc runs hold 3.3 V. The 30
+# mismatch samples of the tc_mismatch row, drawn with signoff's fixed seeds,
+# run at tt alone, because --corner would also draw them at each corner it
+# names (about 25 min on 3 cores).
+PLOTS_JOBS := 3
+
 plots: netlist layout extract
 	$${PYTHON_EXE:-python3} doc/render_layout.py build/layout/core.gds doc/core_layout.png
-	signoff sim signoff/clovref.toml function tc --corner tt --samples 0 --out build/plots/tt
-	signoff sim signoff/clovref.toml noise --corner tt,slow,fast --out build/plots/corners
-	python3 doc/plots.py build/plots/tt/spec build/plots/corners/spec doc
+	signoff sim signoff/clovref.toml function restart --corner tt -j $(PLOTS_JOBS) --out build/plots/tt
+	signoff sim signoff/clovref.toml function --corner tt --at cload=2p,20p -j $(PLOTS_JOBS) --out build/plots/cload
+	signoff sim signoff/clovref.toml noise psrr --corner tt,slow,fast -j $(PLOTS_JOBS) --out build/plots/corners
+	signoff sim signoff/clovref.toml tc --corner tt --at vdd=3.3 --samples 30 -j $(PLOTS_JOBS) --out build/plots/tc
+	signoff sim signoff/clovref.toml tc --corner slow,fast --at vdd=3.3 --samples 0 -j $(PLOTS_JOBS) --out build/plots/tc_corners
+	python3 doc/plots.py build/plots doc
 
 netlist: $(NETLISTS)
 

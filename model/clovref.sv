@@ -50,7 +50,10 @@ module clovref #(
   int poles;
   real pole_hz[0:MAX_POLES-1];
   real pole_weight[0:1][0:MAX_POLES-1];
-  real pole_state[0:MAX_POLES-1];
+  real pole_sigma[0:1][0:MAX_POLES-1];
+  real pole_a[0:MAX_POLES-1];      // correlation from one step to the next
+  real pole_drive[0:MAX_POLES-1];
+  real pole_state[0:MAX_POLES-1];  // unit variance
 
   function automatic bit undefined(real x);
     return x != x;
@@ -176,33 +179,77 @@ module clovref #(
                 share * $ln(noise_density[selected][i+1] / noise_density[selected][i]));
   endfunction
 
-  // Poles at two a decade from 10 mHz to the Nyquist frequency. Each weight is
-  // the low-frequency power density of one pole, fitted so that the bank's sum
-  // meets the table at every pole frequency (multiplicative updates keep the
-  // weights positive).
+  // Poles at two a decade from 10 mHz to the Nyquist frequency, and a last one
+  // far above the step rate, whose process is white and which is fitted at
+  // Nyquist. Each weight is the low-frequency power density of one pole, fitted
+  // so that the density of the sampled sequence meets the table at every pole
+  // frequency (multiplicative updates keep the weights positive).
+  // The fit is to the sampled density because each pole folds what it has above
+  // Nyquist back into the band, and the white pole is there because no pole below
+  // Nyquist can hold a density that is still flat at Nyquist. Continuous poles
+  // alone read 1.6 times a flat table at a 1 ms step.
   task automatic fit_noise_bank();
-    real nyquist, f, sum;
+    real rate, nyquist, f, sum;
+    real variance[0:MAX_POLES-1];
+    real target[0:MAX_POLES-1];
+    real share[0:MAX_POLES-1][0:MAX_POLES-1];
     int k, j, iteration;
     bit selected;
-    nyquist = 0.5e9 / STEP_NS;
+    bit [31:0] mixed;
+
+    rate = 1e9 / STEP_NS;
+    nyquist = rate / 2.0;
     poles = 0;
     f = 0.01;
-    while (f < nyquist && poles < MAX_POLES) begin
+    while (f < nyquist && poles < MAX_POLES - 1) begin
       pole_hz[poles] = f;
-      pole_state[poles] = 0.0;
+      pole_a[poles] = $exp(-2.0 * PI * f / rate);
+      variance[poles] = f * PI / 2.0;
       poles++;
       f = f * $sqrt(10.0);
     end
     if (poles == 0) $fatal(1, "clovref: STEP_NS %g leaves no noise pole", STEP_NS);
+    pole_hz[poles] = nyquist;
+    pole_a[poles] = 0.0;
+    variance[poles] = nyquist;
+    poles++;
+
+    // sampled density of each pole per unit weight
+    // (1 - a)^2 + 4 a sin^2 is 1 - 2 a cos + a^2 without the cancellation of a
+    // pole far below the step rate.
+    for (j = 0; j < poles; j++)
+      for (k = 0; k < poles; k++)
+        share[j][k] = 2.0 / rate * variance[k] * (1.0 - pole_a[k]) * (1.0 + pole_a[k]) /
+                      ((1.0 - pole_a[k]) ** 2 + 4.0 * pole_a[k] * $sin(PI * pole_hz[j] / rate) ** 2);
+
     for (int r = 0; r < 2; r++) begin
       selected = r;
-      for (k = 0; k < poles; k++) pole_weight[r][k] = density_at(selected, pole_hz[k]) ** 2;
+      for (k = 0; k < poles; k++) begin
+        target[k] = density_at(selected, pole_hz[k]) ** 2;
+        pole_weight[r][k] = target[k];
+      end
       for (iteration = 0; iteration < 300; iteration++)
         for (j = 0; j < poles; j++) begin
           sum = 0.0;
-          for (k = 0; k < poles; k++) sum += pole_weight[r][k] / (1.0 + (pole_hz[j] / pole_hz[k]) ** 2);
-          pole_weight[r][j] *= density_at(selected, pole_hz[j]) ** 2 / sum;
+          for (k = 0; k < poles; k++) sum += share[j][k] * pole_weight[r][k];
+          pole_weight[r][j] *= target[j] / sum;
         end
+      for (k = 0; k < poles; k++) pole_sigma[r][k] = $sqrt(pole_weight[r][k] * variance[k]);
+    end
+
+    // Consecutive seeds start $random at nearly the same state, so their first
+    // draws nearly agree and lie far out in the tail. The seed is mixed first,
+    // with the final mix of MurmurHash3.
+    mixed = seed;
+    mixed = (mixed ^ (mixed >> 16)) * 32'h85ebca6b;
+    mixed = (mixed ^ (mixed >> 13)) * 32'hc2b2ae35;
+    seed = mixed ^ (mixed >> 16);
+
+    // Each state starts from its stationary spread. From zero, the 10 mHz pole
+    // would take about a minute to reach its level.
+    for (k = 0; k < poles; k++) begin
+      pole_drive[k] = $sqrt(1.0 - pole_a[k] * pole_a[k]);
+      pole_state[k] = gaussian();
     end
   endtask
 
@@ -213,15 +260,13 @@ module clovref #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
-  // Exact update of each first-order process over one step
+  // Exact update of each first-order process over one step. The states have
+  // unit variance, so a change of range rescales the noise at once.
   task automatic step_noise();
-    real a, sigma;
     noise = 0.0;
     for (int k = 0; k < poles; k++) begin
-      a = $exp(-2.0 * PI * pole_hz[k] * STEP_NS * 1e-9);
-      sigma = $sqrt(pole_weight[range][k] * pole_hz[k] * PI / 2.0);
-      pole_state[k] = a * pole_state[k] + $sqrt(1.0 - a * a) * sigma * gaussian();
-      noise += pole_state[k];
+      pole_state[k] = pole_a[k] * pole_state[k] + pole_drive[k] * gaussian();
+      noise += pole_sigma[range][k] * pole_state[k];
     end
   endtask
 

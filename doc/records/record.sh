@@ -9,9 +9,11 @@ JOBS=${RECORDS_JOBS:-2}
 SAMPLES=${RECORDS_SAMPLES:-300}
 CORNER_SAMPLES=${RECORDS_CORNER_SAMPLES:-30}
 CONFIG=doc/records/crossings.toml
+MODEL_CONFIG=signoff/clovref.toml
+MODEL_CORNERS=(tt slow fast)
 BENCHES=(function loop_ea loop_buffer psrr noise)
 STAGES=("$@")
-[ ${#STAGES[@]} -gt 0 ] || STAGES=(mismatch crossings tc_fine tc_mismatch)
+[ ${#STAGES[@]} -gt 0 ] || STAGES=(mismatch crossings tc_fine tc_mismatch model_tc model_noise)
 
 mkdir -p "$RECORDS" "$RUNS"
 failed=0
@@ -20,9 +22,13 @@ failed=0
 # The exit status is kept, not acted on: a run that misses a row or stops is
 # written down in its record.
 simulate() {
-    local name=$1
-    shift
-    local command=(signoff sim "$CONFIG" "$@" -j "$JOBS" --out "$RUNS/$name")
+    simulate_with "$CONFIG" "$@"
+}
+
+simulate_with() {
+    local config=$1 name=$2
+    shift 2
+    local command=(signoff sim "$config" "$@" -j "$JOBS" --out "$RUNS/$name")
     local started
     started=$(date -u +%Y-%m-%dT%H:%M:%SZ)
     local begin=$SECONDS
@@ -39,6 +45,28 @@ summarise() {
     shift
     python3 doc/records/summarise.py "$record" --config "$CONFIG" \
         --output "$RECORDS/$record.md" "$@" || failed=1
+}
+
+# MODEL PARAMETERS AT EACH CORNER
+# Both model stages read the same runs, so they are made once a call.
+model_made=0
+model_parameters() {
+    [ "$model_made" = 1 ] && return
+    local corner
+    for corner in "${MODEL_CORNERS[@]}"; do
+        simulate_with "$MODEL_CONFIG" "model_$corner" model --corner "$corner"
+    done
+    model_made=1
+}
+
+model_record() {
+    local record=$1 page=$2 corner
+    local runs=()
+    for corner in "${MODEL_CORNERS[@]}"; do
+        runs+=("$corner=$RUNS/model_$corner")
+    done
+    python3 doc/records/model_records.py "$record" "${runs[@]}" --config "$MODEL_CONFIG" \
+        --jobs "$JOBS" --work "$RUNS/$page" --output "$RECORDS/$page.md" || failed=1
 }
 
 for stage in "${STAGES[@]}"; do
@@ -73,6 +101,14 @@ for stage in "${STAGES[@]}"; do
         simulate tc_mismatch_slow tc_samples --corner slow --samples "$CORNER_SAMPLES"
         simulate tc_mismatch_fast tc_samples --corner fast --samples "$CORNER_SAMPLES"
         summarise tc_mismatch "slow=$RUNS/tc_mismatch_slow" "fast=$RUNS/tc_mismatch_fast"
+        ;;
+    model_tc)
+        model_parameters
+        model_record tc model_tc
+        ;;
+    model_noise)
+        model_parameters
+        model_record noise model_noise
         ;;
     *)
         echo "record.sh: unknown stage '$stage'" >&2

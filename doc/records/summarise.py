@@ -891,6 +891,8 @@ PAGES = {
     "tc_mismatch.md": "Temperature coefficient over mismatch",
     "tc_fine.md": "Temperature coefficient in 1 C steps",
     "crossings.md": "Corner crossings",
+    "model_tc.md": "Temperature coefficient of the model in 1 C steps",
+    "model_noise.md": "VREF noise from 0.1 to 10 Hz, model",
 }
 
 
@@ -912,10 +914,12 @@ def index(folder):
     return "\n\n".join([
         "# Recorded sweeps",
         "These records hold the long sweeps of clovref that CI does not run: mismatch with 300 "
-        "samples and at the slow and fast corners, TC over mismatch, TC in 1 C steps, and the "
-        "corner crossings. `make records` runs them through doc/records/record.sh, which "
-        "writes each file below from signoff's spec/values.csv with summarise.py, and a stage "
-        "can be run alone (`bash doc/records/record.sh crossings`). Runs are left in "
+        "samples and at the slow and fast corners, TC over mismatch, TC in 1 C steps, the "
+        "corner crossings, and the model's TC and 0.1 to 10 Hz noise. `make records` runs them "
+        "through doc/records/record.sh, which writes the transistor-level files below from "
+        "signoff's spec/values.csv with summarise.py and the model's files with "
+        "model_records.py, and a stage can be run alone (`bash doc/records/record.sh "
+        "crossings`, or `make model-records` for the two model stages). Runs are left in "
         "build/records. Each file quotes the netlist (schematic or extracted) that signoff "
         "reported for its runs.",
         table(["File", "Record", "Command", "Started (UTC)", "Wall time"], body),

@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-These records hold the long sweeps of clovref that CI does not run: mismatch with 300 samples and at the slow and fast corners, TC over mismatch, TC in 1 C steps, and the corner crossings. `make records` runs them through doc/records/record.sh, which writes each file below from signoff's spec/values.csv with summarise.py, and a stage can be run alone (`bash doc/records/record.sh crossings`). Runs are left in build/records. Each file quotes the netlist (schematic or extracted) that signoff reported for its runs.
+These records hold the long sweeps of clovref that CI does not run: mismatch with 300 samples and at the slow and fast corners, TC over mismatch, TC in 1 C steps, the corner crossings, and the model's TC and 0.1 to 10 Hz noise. `make records` runs them through doc/records/record.sh, which writes the transistor-level files below from signoff's spec/values.csv with summarise.py and the model's files with model_records.py, and a stage can be run alone (`bash doc/records/record.sh crossings`, or `make model-records` for the two model stages). Runs are left in build/records. Each file quotes the netlist (schematic or extracted) that signoff reported for its runs.
 
 | File | Record | Command | Started (UTC) | Wall time |
 |---|---|---|---|---|
@@ -16,3 +16,9 @@ These records hold the long sweeps of clovref that CI does not run: mismatch wit
 | [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise --corner slow --at vdd=3.6 --samples 0 -j 8 --out build/records/crossing_slow_high` | 2026-12-25T18:07:19Z | 9.0 min |
 | [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ss_bcs_hot --samples 0 -j 8 --out build/records/crossing_ss_bcs_hot` | 2026-12-25T18:16:18Z | 2.3 min |
 | [crossings.md](crossings.md) | Corner crossings | `signoff sim doc/records/crossings.toml function loop_ea loop_buffer psrr noise tc --corner ff_wcs_cold --samples 0 -j 8 --out build/records/crossing_ff_wcs_cold` | 2026-12-25T18:18:38Z | 2.9 min |
+| [model_tc.md](model_tc.md) | Temperature coefficient of the model in 1 C steps | `signoff sim signoff/clovref.toml model --corner tt -j 2 --out build/records/model_tt` | 2026-12-25T21:13:20Z | 3.7 min |
+| [model_tc.md](model_tc.md) | Temperature coefficient of the model in 1 C steps | `signoff sim signoff/clovref.toml model --corner slow -j 2 --out build/records/model_slow` | 2026-12-25T21:17:03Z | 4.3 min |
+| [model_tc.md](model_tc.md) | Temperature coefficient of the model in 1 C steps | `signoff sim signoff/clovref.toml model --corner fast -j 2 --out build/records/model_fast` | 2026-12-25T21:21:24Z | 3.0 min |
+| [model_noise.md](model_noise.md) | VREF noise from 0.1 to 10 Hz, model | `signoff sim signoff/clovref.toml model --corner tt -j 2 --out build/records/model_tt` | 2026-12-25T21:13:20Z | 3.7 min |
+| [model_noise.md](model_noise.md) | VREF noise from 0.1 to 10 Hz, model | `signoff sim signoff/clovref.toml model --corner slow -j 2 --out build/records/model_slow` | 2026-12-25T21:17:03Z | 4.3 min |
+| [model_noise.md](model_noise.md) | VREF noise from 0.1 to 10 Hz, model | `signoff sim signoff/clovref.toml model --corner fast -j 2 --out build/records/model_fast` | 2026-12-25T21:21:24Z | 3.0 min |
