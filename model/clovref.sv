@@ -11,9 +11,9 @@ module clovref #(
     output real  VREF
 );
 
-  localparam int VBG_ORDER = 4;
-  localparam int GAIN_ORDER = 1;
-  localparam int OFFSET_ORDER = 2;
+  localparam int POLYNOMIALS = 5;
+  localparam int MAX_ORDER = 4;
+  localparam int VBG = 0, GAIN0 = 1, GAIN1 = 2, OFFSET0 = 3, OFFSET1 = 4;
   localparam int MAX_NOISE_POINTS = 200;
   localparam int MAX_POLES = 40;
   localparam real PI = 3.14159265358979;
@@ -22,9 +22,10 @@ module clovref #(
 
   // PARAMETERS, FROM THE FILE OF THE MODEL BENCH
   real t_ref, vdd_ref, vbg_per_vdd, vdd_min;
-  real vbg_poly[0:VBG_ORDER];
-  real gain_poly[0:1][0:GAIN_ORDER];
-  real offset_poly[0:1][0:OFFSET_ORDER];
+  // polynomials in (T - t_ref), lowest order first
+  string poly_name[0:POLYNOMIALS-1] = '{"vbg_poly", "gain0_poly", "gain1_poly", "offset0_poly", "offset1_poly"};
+  int    poly_order[0:POLYNOMIALS-1] = '{4, 1, 1, 2, 2};
+  real   poly[0:POLYNOMIALS-1][0:MAX_ORDER];
   real start_delay_ns, start_tau_ns;
   real rsel_delay_ns, rsel_tau_ns;
   real off_tau_ns;
@@ -61,7 +62,7 @@ module clovref #(
 
   // LOADING
   task automatic load_parameters(string path);
-    int fd, index, count, i, order;
+    int fd, index, count, i, order, which;
     string line, name;
     real value, nan;
 
@@ -70,9 +71,8 @@ module clovref #(
     start_delay_ns = nan; start_tau_ns = nan;
     rsel_delay_ns = nan; rsel_tau_ns = nan; off_tau_ns = nan;
     noise_points = 0;
-    for (i = 0; i <= VBG_ORDER; i++) vbg_poly[i] = nan;
-    for (i = 0; i <= GAIN_ORDER; i++) begin gain_poly[0][i] = nan; gain_poly[1][i] = nan; end
-    for (i = 0; i <= OFFSET_ORDER; i++) begin offset_poly[0][i] = nan; offset_poly[1][i] = nan; end
+    for (int p = 0; p < POLYNOMIALS; p++)
+      for (i = 0; i <= MAX_ORDER; i++) poly[p][i] = nan;
     for (i = 0; i < MAX_NOISE_POINTS; i++) begin
       noise_hz[i] = nan; noise_density[0][i] = nan; noise_density[1][i] = nan;
     end
@@ -83,21 +83,17 @@ module clovref #(
       if (line == "\n" || line[0] == "#") continue;
       count = $sscanf(line, "%s %d %f", name, index, value);
       if (count != 3) $fatal(1, "clovref: %s: garbled line: %s", path, line);
-      order = (name == "vbg_poly") ? VBG_ORDER :
-              (name == "gain0_poly" || name == "gain1_poly") ? GAIN_ORDER :
-              (name == "offset0_poly" || name == "offset1_poly") ? OFFSET_ORDER :
+      which = -1;
+      for (int p = 0; p < POLYNOMIALS; p++) if (name == poly_name[p]) which = p;
+      order = (which >= 0) ? poly_order[which] :
               (name == "noise_hz" || name == "noise0" || name == "noise1") ? MAX_NOISE_POINTS - 1 : 0;
       if (index < 0 || index > order) $fatal(1, "clovref: %s: index out of range: %s", path, line);
 
-      if (name == "t_ref") t_ref = value;
+      if (which >= 0) poly[which][index] = value;
+      else if (name == "t_ref") t_ref = value;
       else if (name == "vdd_ref") vdd_ref = value;
       else if (name == "vbg_per_vdd") vbg_per_vdd = value;
       else if (name == "vdd_min") vdd_min = value;
-      else if (name == "vbg_poly") vbg_poly[index] = value;
-      else if (name == "gain0_poly") gain_poly[0][index] = value;
-      else if (name == "gain1_poly") gain_poly[1][index] = value;
-      else if (name == "offset0_poly") offset_poly[0][index] = value;
-      else if (name == "offset1_poly") offset_poly[1][index] = value;
       else if (name == "start_delay_ns") start_delay_ns = value;
       else if (name == "start_tau_ns") start_tau_ns = value;
       else if (name == "rsel_delay_ns") rsel_delay_ns = value;
@@ -116,14 +112,9 @@ module clovref #(
         undefined(start_delay_ns) || undefined(start_tau_ns) || undefined(rsel_delay_ns) ||
         undefined(rsel_tau_ns) || undefined(off_tau_ns))
       $fatal(1, "clovref: %s: a scalar parameter is missing", path);
-    for (i = 0; i <= VBG_ORDER; i++)
-      if (undefined(vbg_poly[i])) $fatal(1, "clovref: %s: vbg_poly %0d missing", path, i);
-    for (i = 0; i <= GAIN_ORDER; i++)
-      if (undefined(gain_poly[0][i]) || undefined(gain_poly[1][i]))
-        $fatal(1, "clovref: %s: gain term %0d missing", path, i);
-    for (i = 0; i <= OFFSET_ORDER; i++)
-      if (undefined(offset_poly[0][i]) || undefined(offset_poly[1][i]))
-        $fatal(1, "clovref: %s: offset term %0d missing", path, i);
+    for (int p = 0; p < POLYNOMIALS; p++)
+      for (i = 0; i <= poly_order[p]; i++)
+        if (undefined(poly[p][i])) $fatal(1, "clovref: %s: %s %0d missing", path, poly_name[p], i);
     if (noise_points < 2 || noise_points > MAX_NOISE_POINTS)
       $fatal(1, "clovref: %s: noise_points must be 2 to %0d", path, MAX_NOISE_POINTS);
     for (i = 0; i < noise_points; i++) begin
@@ -139,30 +130,21 @@ module clovref #(
   endtask
 
   // STATIC TRANSFER
-  // VBG(T) = sum vbg_poly[i] (T - t_ref)^i + vbg_per_vdd (VDD - vdd_ref)
+  // VBG(T) = vbg_poly(T - t_ref) + vbg_per_vdd (VDD - vdd_ref)
   // VREF = gain(T) (VBG + offset(T)), gain and offset of the selected range
+  function automatic real evaluate(int which, real celsius);
+    real sum;
+    sum = 0.0;
+    for (int i = poly_order[which]; i >= 0; i--) sum = sum * (celsius - t_ref) + poly[which][i];
+    return sum;
+  endfunction
+
   function automatic real vbg_at(real celsius, real supply);
-    real x, sum;
-    x = celsius - t_ref;
-    sum = 0.0;
-    for (int i = VBG_ORDER; i >= 0; i--) sum = sum * x + vbg_poly[i];
-    return sum + vbg_per_vdd * (supply - vdd_ref);
+    return evaluate(VBG, celsius) + vbg_per_vdd * (supply - vdd_ref);
   endfunction
 
-  function automatic real gain_at(bit selected, real celsius);
-    real x, sum;
-    x = celsius - t_ref;
-    sum = 0.0;
-    for (int i = GAIN_ORDER; i >= 0; i--) sum = sum * x + gain_poly[selected][i];
-    return sum;
-  endfunction
-
-  function automatic real offset_at(bit selected, real celsius);
-    real x, sum;
-    x = celsius - t_ref;
-    sum = 0.0;
-    for (int i = OFFSET_ORDER; i >= 0; i--) sum = sum * x + offset_poly[selected][i];
-    return sum;
+  function automatic real vref_at(bit selected, real vbg, real celsius);
+    return evaluate(selected ? GAIN1 : GAIN0, celsius) * (vbg + evaluate(selected ? OFFSET1 : OFFSET0, celsius));
   endfunction
 
   // NOISE TABLE
@@ -308,7 +290,7 @@ module clovref #(
       vbg_final = vbg_at(temperature, supply);
       if ($realtime - on_at >= start_delay_ns)
         vbg_state += (vbg_final - vbg_state) * (1.0 - $exp(-STEP_NS / start_tau_ns));
-      target = gain_at(range, temperature) * (vbg_state + offset_at(range, temperature));
+      target = vref_at(range, vbg_state, temperature);
       vref_state += (target - vref_state) * (1.0 - $exp(-STEP_NS / rsel_tau_ns));
     end else begin
       vbg_state = 0.0;
