@@ -148,8 +148,10 @@ it, and the bench or row that covers it. No limit was eased.
        tail node and through the gate capacitance into VA and VB, where the
        loop cannot remove it. The doubled pair made this 44 dB (see the
        failure notes). The pair now sits in a well of its own tied to its
-       common source.
-     - psrr row at every corner in both ranges, with psrr_vbg_raw_10k_db.
+       common source, and the clean-clone CI run on the extracted core reads
+       69.3 to 73.1 dB at 10 kHz, so no lower filter corner was needed.
+     - psrr row at every corner in both ranges, with psrr_vbg_raw_10k_db,
+       and psrr_100k_db and psrr_1m_db for the datasheet.
    * - R16
      - measure.py left a start, restart or RSEL event out of its figure, with
        a note, when VREF was off target or still outside its band at the end

@@ -77,3 +77,21 @@ The buffer's Miller capacitor, which sets that crossing, grew from 60 by 60 um t
 
 Two runs of the records stopped in the power-up transient that gives each bench its operating point: sample 30 of the TC-over-mismatch record at slow, at 85 C, and the loop_buffer run of the slow process at -20 C and 3.6 V with 20 pF in the 2.0 V range. Every node, even EN behind its 1 kOhm source, read NaN, and ngspice reported "timestep too small" with trouble at the first Q3 npn13G2 of the extracted core. The other 29 samples and the other three loop_buffer runs of that crossing converged.
 For the mismatch sample, steps of 1 us, itl4 of 40 or 100, and rshunt of 1e15 Ohm stopped the same way; 250 ns steps converged and gave 22.1 ppm/C. The loop_buffer run had 100 ns steps already, so the step alone is not the cause. The cause is not found and nothing is changed; both runs are on the pending list, and CI's runs, with the same fixed seeds and netlists, all converge.
+
+## Model took a new range at once
+
+In the model's own test, VREF left 1.5 V on the same update as the RSEL edge, although the range delay was 300 ns.
+The time of the edge was taken in a separate always block, and at the edge's time step the update block ran first, saw the new RSEL and compared it with the time of the previous edge.
+The update block now notes RSEL itself and starts the delay from the update at which it first sees the new level.
+
+## Model noise 1.6 times too high
+
+A flat noise table came out 1.57 to 1.62 times too high in amplitude at a 1 ms update step, and a 1/f table 20% high near the Nyquist frequency.
+The bank of first-order processes was fitted as continuous Lorentzians, but the model's output is sampled, so each pole folds what it has above the Nyquist frequency back into the band, and no pole below that frequency can hold a density that is still flat there.
+The fit now matches the sampled density of each pole, and a last white term is fitted at the Nyquist frequency. The states start from their stationary spread, and the seed is mixed before use, because consecutive seeds gave nearly equal first draws in Icarus.
+
+## Block temperatures read short in the model bench
+
+The buffer deck of the model bench saw 11 temperatures where the core run had written 12, and wrdata refused the unequal vectors.
+ngspice's compose read the list "-20 -10 0" as one expression where two numbers followed each other with a minus sign.
+Each value is now written in parentheses.
