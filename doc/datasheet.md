@@ -18,7 +18,7 @@ Unless a line says otherwise, every figure here comes from ngspice with the core
 
 After VDD is up and EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about a quarter of its nominal value, and the error amplifier then takes over. At tt, VBG_RAW passes 0.94 V 2.0 us after EN rises and is within 1% of its final value after 23.3 us, because the filter's charging current loads the core's output while VBG catches up (curves, function bench at tt). VBG follows through the filter, so VREF is within 1% of its final value 50.4 us after EN rises at tt, 75.8 us at slow and 30.8 us at fast (CI, startup row).
 
-EN low for 1 us or 1 ms, or a 5 us dip of VDD to 2.0 V, is followed by a restart from the same state as a power-up, within 50.3, 75.5 and 30.7 us at tt, slow and fast (CI, restart row). When VDD comes back from the dip, VREF in the 2.0 V range sags to 1.894 V and then overshoots to 2.375 V for a moment before it settles (curves, restart bench at tt). A supply that can dip should therefore be filtered ahead of VDD, or VREF should be ignored for the restart time after the dip.
+EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.3, 75.5 and 30.7 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.43, 0.70 and 6.2 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags to 1.894 V, and when VDD comes back it overshoots to 2.375 V for a moment before it settles (curves, restart bench at tt). A supply that can dip should therefore be filtered ahead of VDD.
 
 An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.78, 0.97 and 0.65 us at tt, slow and fast with 10 pF (CI, rsel_settling row). At tt it settles within 0.87 us with 2 pF and 1.15 us with 20 pF, and a rising step overshoots to 2.031 V with 10 pF and 2.180 V with 20 pF (curves, function bench with cload of 2, 10 and 20 pF).
 
@@ -111,6 +111,6 @@ The model leaves out:
 - supply rejection and any fast supply movement, since VDD enters only through the static sensitivity and vdd_min
 - the load, which is taken as 10 pF, and the slew and overshoot of large RSEL steps, which it replaces by one time constant
 - mismatch, since its parameters are those of the matched circuit at one corner
-- the sag and overshoot of VREF when the supply comes back from a dip below vdd_min
+- short supply dips: a dip below vdd_min starts the model again from VSS, where the circuit, whose filter holds VBG, recovers within microseconds, with the sag and overshoot described under Operation
 - noise when no seed is given, and noise above the Nyquist frequency of STEP_NS
 - X or Z on EN or RSEL, which it reads as low
