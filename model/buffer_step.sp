@@ -2,13 +2,13 @@ clovref model: RSEL steps and power-down of the buffer and ladder
 
 .option method=gear reltol=1e-4
 
-* RSEL up at 5 us and down at 15 us, EN low at 25 us
+* RSEL up at rsel_rise and down at rsel_fall, EN low at en_fall
 vsup vdd 0 dc {vdd}
 vin vbg 0 dc {vbg_corner}
 iin vdd ibias dc {ibias_corner}
-ven en_drive 0 pwl(0 {vdd} 25u {vdd} 25.01u 0)
+ven en_drive 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 10n} 0)
 ren en_drive en 1k
-vrsel rsel_drive 0 pwl(0 0 5u 0 5.01u {vdd} 15u {vdd} 15.01u 0)
+vrsel rsel_drive 0 pwl(0 0 {rsel_rise} 0 {rsel_rise + 10n} {vdd} {rsel_fall} {vdd} {rsel_fall + 10n} 0)
 rrsel rsel_drive rsel 1k
 
 xenable vdd 0 en pdn pdn_b enable

@@ -7,25 +7,25 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, read_wrdata, window_mean  # noqa: E402
+from measure import MeasureError, read_wrdata, settle_time, window_mean  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "clovref.sv", ROOT / "model" / "clovref_tb.sv"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 TC_STEP = 10              # C, the tc bench's grid from -20 to 85 C
-SUPPLY_SPAN = (3.0, 3.6)  # V, for the supply sensitivity of VBG
 INPUT_STEP = 0.01         # V, VBG step of the buffer's gain points
 VBG_ORDER = 4
 GAIN_ORDER = 1
 OFFSET_ORDER = 2
 
-# Event times of the decks
+# Event times, passed to the decks as parameters
 EN_RISE = 10e-6           # core_start.sp
 SUPPLY_FALL = 300e-6
 RSEL_RISE = 5e-6          # buffer_step.sp
@@ -65,17 +65,6 @@ def first_crossing(t, y, level, after, rising):
     return max(float(after), float(t0 + (level - y0) * (t1 - t0) / (y1 - y0)))
 
 
-def last_outside(t, y, final, band, after, until):
-    """Last time in (after, until] at which |y - final| exceeds band; 'after' if none does."""
-    window = (t > after) & (t <= until)
-    outside = np.abs(y[window] - final) > band
-    if not np.any(outside):
-        return float(after)
-    times = t[window]
-    index = np.nonzero(outside)[0][-1]
-    return float(times[index]) if index + 1 == len(times) else float(times[index + 1])
-
-
 def first_order(t, y, edge, initial, final, early, late, until):
     """Delay and time constant of a delayed first-order step from initial to final.
 
@@ -86,11 +75,14 @@ def first_order(t, y, edge, initial, final, early, late, until):
     if abs(span) < 1e-9:
         raise ModelError(f"step at {edge:.6g} s has no height")
     t_early = first_crossing(t, y, initial + early * span, edge, span > 0)
-    t_late = last_outside(t, y, final, (1 - late) * abs(span), edge, until)
+    # measure.py's settling time takes its band as a share of the final value,
+    # so the signal is shifted to end at |span|
+    settled = settle_time(t, y - final + abs(span), edge, until, abs(span), 1 - late)
+    if settled is None:
+        raise ModelError(f"step at {edge:.6g} s has not settled by {until:.6g} s")
+    t_late = edge + settled
     if t_late <= t_early:
         raise ModelError(f"step at {edge:.6g} s settles before it crosses {early:.0%}")
-    if np.abs(y[t <= until][-1] - final) > (1 - late) * abs(span):
-        raise ModelError(f"step at {edge:.6g} s has not settled by {until:.6g} s")
     tau = (t_late - t_early) / math.log((1 - early) / (1 - late))
     delay = max(0.0, t_early - edge - tau * math.log(1 / (1 - early)))
     return delay, tau
@@ -240,6 +232,19 @@ def run_all(directory, decks, jobs):
 
 def compose(name, values):
     return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
+
+
+def supply_span(limits):
+    """Least and greatest supply of the specification, as the tc row holds it."""
+    try:
+        with open(limits, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"{limits}: unreadable ({error})") from None
+    supplies = [row.get("at", {}).get("vdd") for row in rows if row.get("name") == "tc"]
+    if len(supplies) != 1 or not isinstance(supplies[0], list) or len(supplies[0]) < 2:
+        raise ModelError(f"{limits}: no tc row with a list of supplies")
+    return float(min(supplies[0])), float(max(supplies[0]))
 
 
 # BLOCK FIGURES
@@ -416,8 +421,10 @@ def main(argv=None):
 
         spiceinit(directory)
         top = top_level(directory, ROOT / "circuits" / "clovref.spice")
+        low, high = supply_span(ROOT / "signoff" / "clovref.limits.toml")
         common = {"vdd": vdd, "corner_temp": corner_temp, "tc_step": TC_STEP,
-                  "vdd_low": SUPPLY_SPAN[0], "vdd_high": SUPPLY_SPAN[1]}
+                  "vdd_low": low, "vdd_high": high, "en_rise": EN_RISE, "supply_fall": SUPPLY_FALL,
+                  "rsel_rise": RSEL_RISE, "rsel_fall": RSEL_FALL, "en_fall": EN_FALL}
         read = lambda name: (ROOT / "model" / name).read_text()  # noqa: E731
 
         # core and whole circuit, then the buffer with the core's VBG and IBIAS

@@ -14,7 +14,7 @@ xcw1 pg 0 cparasitic c=20f
 xcw2 vbg_raw 0 cparasitic c=20f
 xcw3 vbg 0 cparasitic c=20f
 
-* buffer bias input
+* buffer bias input, the 4/4 um diode of the buffer's mirror
 vibias ibias ibias_load 0
 xload ibias_load ibias_load 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 

@@ -218,3 +218,16 @@ def test_whole_circuit_deck_is_the_tc_bench_in_one_range(tmp_path):
     assert ".param rsel=1 en=1 tstep=10" in deck
     assert "wrdata whole_tc_1.dat vref" in deck
     assert "clovref.spice" not in deck.replace("clovref_top.spice", "")
+
+
+def test_supply_span_reads_the_tc_row(tmp_path):
+    assert characterise.supply_span(ROOT / "signoff" / "clovref.limits.toml") == (3.0, 3.6)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "tc"\nat = {vdd = [3.6, 2.7, 3.3]}\n')
+    assert characterise.supply_span(limits) == (2.7, 3.6)
+    limits.write_text('[[spec]]\nname = "tc"\nat = {vdd = 3.3}\n')
+    with pytest.raises(ModelError, match="no tc row"):
+        characterise.supply_span(limits)
+    limits.write_text('[[spec]\n')
+    with pytest.raises(ModelError, match="unreadable"):
+        characterise.supply_span(limits)
