@@ -29,16 +29,18 @@ signoff: netlist layout extract
 
 check: netlist layout extract test signoff
 
-# DRAWN CORE
-# Magic draws the core from the script; the GDS stays in build/.
+# DRAWN CELLS
+# Magic draws each cell from its script in build/layout; the GDS stays there.
+# The top reads the two cells' GDS and writes the macro's GDS and LEF.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile "$(MAGICRC)"
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/periphery.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile "$(MAGICRC)" "$(CURDIR)/layout/core.tcl" < /dev/null > core.log 2>&1 \
-		|| { tail -n 30 core.log >&2; exit 1; }
+	cd $(@D) && $(MAGIC) "$(CURDIR)/$<" < /dev/null > $*.log 2>&1 \
+		|| { tail -n 30 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
 
 # EXTRACTED CORE FOR SIMULATION

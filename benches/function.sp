@@ -18,9 +18,9 @@ cload vref 0 {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xblocks.vbg) v(xdut.xblocks.vbg_raw) i(vsup)
+save v(vref) v(xdut.xblocks.xperiphery.vbg) v(xdut.xblocks.vbg_raw) i(vsup)
 tran 20n 450u uic
-let vbg = v(xdut.xblocks.vbg)
+let vbg = v(xdut.xblocks.xperiphery.vbg)
 let vbg_raw = v(xdut.xblocks.vbg_raw)
 let idd = -i(vsup)
 wrdata function.dat vref vbg vbg_raw idd

@@ -26,7 +26,7 @@ set wr_vecnames
 * and ngspice's own fallback stops before the filter has charged.
 optran 0 0 0 100n 300u 10u
 op
-let vbg = v(xdut.vbg)
+let vbg = v(xdut.xperiphery.vbg)
 let vbg_raw = v(xdut.vbg_raw)
 wrdata op.dat vref vbg vbg_raw
 

@@ -22,7 +22,7 @@ set wr_vecnames
 * and ngspice's own fallback stops before the filter has charged.
 optran 0 0 0 100n 300u 10u
 op
-let vbg = v(xdut.xblocks.vbg)
+let vbg = v(xdut.xblocks.xperiphery.vbg)
 let vbg_raw = v(xdut.xblocks.vbg_raw)
 wrdata op.dat vref vbg vbg_raw
 .endc

@@ -48,7 +48,7 @@ while const.point < const.npoint
   option temp=$&celsius
   op
   let const.vref_t[const.point] = v(vref)
-  let const.vbg_t[const.point] = v(xdut.xblocks.vbg)
+  let const.vbg_t[const.point] = v(xdut.xblocks.xperiphery.vbg)
   let const.vbg_raw_t[const.point] = v(xdut.xblocks.vbg_raw)
   let const.point = const.point + 1
 end

@@ -15,7 +15,6 @@ T {RZ about 18 kOhm puts the zero near the output pole at 20 pF} 1200 -120 0 0 0
 T {CC 6.5 pF: loop crossing 1.24 MHz, 71.6 deg at tt, 20 pF, 2.0 V range; 5.4 pF gave 57 deg at fast process cold (loop_buffer)} 1200 -90 0 0 0.2 0.2 {}
 T {POWER-DOWN} -40 420 0 0 0.4 0.4 {}
 T {minimum length, MS3 twice as wide to discharge VREF and its load} -40 460 0 0 0.2 0.2 {}
-T {WIRE LOADS} -40 700 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -320 0 0 {name=p3 lab=VBG}
@@ -95,39 +94,3 @@ C {lab_pin.sym} 520 470 0 1 {name=l53 lab=VREF}
 C {lab_pin.sym} 480 500 0 0 {name=l54 lab=PDN}
 C {lab_pin.sym} 520 530 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 520 500 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l57 lab=IBIAS}
-C {lab_pin.sym} 0 830 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 770 0 0 {name=l59 lab=PBIAS}
-C {lab_pin.sym} 100 830 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l61 lab=TAIL}
-C {lab_pin.sym} 200 830 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l63 lab=X}
-C {lab_pin.sym} 300 830 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l65 lab=Y}
-C {lab_pin.sym} 400 830 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 800 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 770 0 0 {name=l67 lab=CM}
-C {lab_pin.sym} 500 830 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW7 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l69 lab=VREF}
-C {lab_pin.sym} 600 830 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 800 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 770 0 0 {name=l71 lab=INN}
-C {lab_pin.sym} 700 830 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l73 lab=VBG}
-C {lab_pin.sym} 800 830 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 770 0 0 {name=l75 lab=PDN}
-C {lab_pin.sym} 900 830 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 0 {name=l77 lab=PDN_B}
-C {lab_pin.sym} 1000 830 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 800 0 0 {name=CW12 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 770 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 1100 830 0 0 {name=l80 lab=VSS}

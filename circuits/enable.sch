@@ -33,13 +33,3 @@ C {lab_pin.sym} 280 100 0 0 {name=l13 lab=PDN}
 C {lab_pin.sym} 320 70 0 1 {name=l14 lab=PDN_B}
 C {lab_pin.sym} 320 100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 130 0 1 {name=l16 lab=VSS}
-T {wire loads, local routes only} 500 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l17 lab=EN}
-C {lab_pin.sym} 500 30 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l19 lab=PDN}
-C {lab_pin.sym} 600 30 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l21 lab=PDN_B}
-C {lab_pin.sym} 700 30 0 0 {name=l22 lab=VSS}

@@ -44,14 +44,5 @@ for i, net in enumerate(["VBG_RAW", "VBG"]):
     lab(x + 20, 400, "VSS", 1)
     lab(x + 20, 430, "VSS", 1)
 
-# wire loads
-lines.append("T {wire loads} 700 130 0 0 0.2 0.2 {}")
-loads = [("VBG_RAW", "10f"), ("VBG", "10f"), ("PDN", "5f")] + [(f"SEG{i}", "5f") for i in range(1, 8)]
-for i, (net, c) in enumerate(loads):
-    x = 700 + 80 * i
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} 200 0 0 {{name=C{i+5} model=cparasitic C={c} spiceprefix=X}}")
-    lab(x, 170, net)
-    lab(x, 230, "VSS")
-
 import sys
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")

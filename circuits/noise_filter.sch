@@ -61,34 +61,3 @@ C {lab_pin.sym} 180 400 0 0 {name=l29 lab=PDN}
 C {lab_pin.sym} 220 370 0 1 {name=l30 lab=VBG}
 C {lab_pin.sym} 220 400 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 220 430 0 1 {name=l32 lab=VSS}
-T {wire loads} 700 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l33 lab=VBG_RAW}
-C {lab_pin.sym} 700 230 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 170 0 0 {name=l35 lab=VBG}
-C {lab_pin.sym} 780 230 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 860 200 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 860 170 0 0 {name=l37 lab=PDN}
-C {lab_pin.sym} 860 230 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 940 200 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 940 170 0 0 {name=l39 lab=SEG1}
-C {lab_pin.sym} 940 230 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1020 200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l41 lab=SEG2}
-C {lab_pin.sym} 1020 230 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l43 lab=SEG3}
-C {lab_pin.sym} 1100 230 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1180 200 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1180 170 0 0 {name=l45 lab=SEG4}
-C {lab_pin.sym} 1180 230 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 200 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 170 0 0 {name=l47 lab=SEG5}
-C {lab_pin.sym} 1260 230 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 200 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1340 170 0 0 {name=l49 lab=SEG6}
-C {lab_pin.sym} 1340 230 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 200 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l51 lab=SEG7}
-C {lab_pin.sym} 1420 230 0 0 {name=l52 lab=VSS}

@@ -12,7 +12,6 @@ T {NMOS alone, because both taps sit near 1.04 V (1.4 V at most during a range c
 T {4u wide to keep the on-resistance noise small against the ladder} 800 30 0 0 0.2 0.2 {}
 T {RSEL INVERTERS} 800 460 0 0 0.4 0.4 {}
 T {minimum length, PMOS twice the NMOS} 800 500 0 0 0.2 0.2 {}
-T {WIRE LOADS} 300 -40 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=VREF}
@@ -117,87 +116,3 @@ C {lab_pin.sym} 1170 720 0 1 {name=l67 lab=SEL_HIGH}
 C {lab_pin.sym} 1130 750 0 0 {name=l68 lab=SEL_LOW}
 C {lab_pin.sym} 1170 780 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 1170 750 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=CW22 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 170 0 0 {name=l71 lab=T22}
-C {lab_pin.sym} 300 230 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l73 lab=T21}
-C {lab_pin.sym} 300 330 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l75 lab=T20}
-C {lab_pin.sym} 300 430 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=CW19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l77 lab=T19}
-C {lab_pin.sym} 300 530 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CW18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l79 lab=T18}
-C {lab_pin.sym} 300 630 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 700 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 670 0 0 {name=l81 lab=T17}
-C {lab_pin.sym} 300 730 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW16 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l83 lab=T16}
-C {lab_pin.sym} 300 830 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l85 lab=T15}
-C {lab_pin.sym} 300 930 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=l87 lab=T14}
-C {lab_pin.sym} 300 1030 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1070 0 0 {name=l89 lab=T13}
-C {lab_pin.sym} 300 1130 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l91 lab=T12}
-C {lab_pin.sym} 300 1230 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 0 {name=l93 lab=T11}
-C {lab_pin.sym} 300 1330 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 0 {name=l95 lab=T10}
-C {lab_pin.sym} 300 1430 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1470 0 0 {name=l97 lab=T9}
-C {lab_pin.sym} 300 1530 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1600 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1570 0 0 {name=l99 lab=T8}
-C {lab_pin.sym} 300 1630 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1700 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1670 0 0 {name=l101 lab=T7}
-C {lab_pin.sym} 300 1730 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1800 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1770 0 0 {name=l103 lab=T6}
-C {lab_pin.sym} 300 1830 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1900 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1870 0 0 {name=l105 lab=T5}
-C {lab_pin.sym} 300 1930 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 0 {name=l107 lab=T4}
-C {lab_pin.sym} 300 2030 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2100 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 2070 0 0 {name=l109 lab=T3}
-C {lab_pin.sym} 300 2130 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 2170 0 0 {name=l111 lab=T2}
-C {lab_pin.sym} 300 2230 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 2270 0 0 {name=l113 lab=T1}
-C {lab_pin.sym} 300 2330 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=CW23 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=l115 lab=VREF}
-C {lab_pin.sym} 500 230 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=CW24 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=l117 lab=INN}
-C {lab_pin.sym} 500 330 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 0 {name=CW25 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=l119 lab=RSEL}
-C {lab_pin.sym} 500 430 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=CW26 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l121 lab=SEL_LOW}
-C {lab_pin.sym} 500 530 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CW27 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l123 lab=SEL_HIGH}
-C {lab_pin.sym} 500 630 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=CW28 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 670 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 500 730 0 0 {name=l126 lab=VSS}

@@ -124,67 +124,3 @@ C {lab_pin.sym} 1380 -50 0 0 {name=l201 lab=PDN}
 C {lab_pin.sym} 1420 -80 0 1 {name=l202 lab=s}
 C {lab_pin.sym} 1420 -50 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1420 -20 0 1 {name=l204 lab=VSS}
-T {wire loads, about 10 fF per 100 um of route} 0 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -1000 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 -1030 0 0 {name=l69 lab=PG}
-C {lab_pin.sym} 0 -970 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 -1000 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 -1030 0 0 {name=l71 lab=PDN}
-C {lab_pin.sym} 100 -970 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -1000 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 -1030 0 0 {name=l73 lab=PDN_B}
-C {lab_pin.sym} 200 -970 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -1000 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 -1030 0 0 {name=l75 lab=s}
-C {lab_pin.sym} 300 -970 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -1000 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 -1030 0 0 {name=l77 lab=nref}
-C {lab_pin.sym} 400 -970 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -1000 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -1030 0 0 {name=l79 lab=ip}
-C {lab_pin.sym} 500 -970 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 -1000 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 -1030 0 0 {name=l81 lab=kick}
-C {lab_pin.sym} 600 -970 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -1000 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 -1030 0 0 {name=l83 lab=r1}
-C {lab_pin.sym} 700 -970 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -1000 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -1030 0 0 {name=l85 lab=r2}
-C {lab_pin.sym} 800 -970 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -1000 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -1030 0 0 {name=l87 lab=r3}
-C {lab_pin.sym} 900 -970 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -1000 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -1030 0 0 {name=l89 lab=r4}
-C {lab_pin.sym} 1000 -970 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 -1000 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -1030 0 0 {name=l91 lab=r5}
-C {lab_pin.sym} 1100 -970 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 -1000 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -1030 0 0 {name=l93 lab=r6}
-C {lab_pin.sym} 1200 -970 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 -1000 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 -1030 0 0 {name=l95 lab=r7}
-C {lab_pin.sym} 1300 -970 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -1000 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -1030 0 0 {name=l97 lab=r8}
-C {lab_pin.sym} 1400 -970 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -1000 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -1030 0 0 {name=l99 lab=r9}
-C {lab_pin.sym} 1500 -970 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -1000 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -1030 0 0 {name=l101 lab=r10}
-C {lab_pin.sym} 1600 -970 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -1000 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -1030 0 0 {name=l103 lab=r11}
-C {lab_pin.sym} 1700 -970 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -1000 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -1030 0 0 {name=l105 lab=r12}
-C {lab_pin.sym} 1800 -970 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 -1000 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 -1030 0 0 {name=l107 lab=r13}
-C {lab_pin.sym} 1900 -970 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1000 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 -1030 0 0 {name=l109 lab=r14}
-C {lab_pin.sym} 2000 -970 0 0 {name=l110 lab=VSS}
