@@ -36,6 +36,11 @@ RESTART_EVENTS = (
     (1495.1e-6, (1660e-6, 1670e-6)),    # VDD down to 2.0 V for 5 us
 )
 RESTART_SETTLED = (140e-6, 150e-6)
+DIP_END = RESTART_EVENTS[-1][0]
+
+# OVERSHOOT BENCH SCHEDULE (s): RSEL rises into the 2.0 V range
+OVERSHOOT_EDGE = 150e-6
+OVERSHOOT_SETTLED = (175e-6, 180e-6)
 
 # LIMITS OF THE FIGURES
 TARGETS = {0: 1.5, 1: 2.0}      # V, by rsel
@@ -377,6 +382,29 @@ def measure_function(directory, rsel):
     return figures, notes
 
 
+def overshoot_pct(t, y, edge, final):
+    """Largest excursion of y above final after edge, in percent of final."""
+    after = t >= edge
+    if not np.any(after):
+        raise MeasureError(f"no sample after {edge:g} s")
+    if final <= 0:
+        raise MeasureError(f"settled value {final:g} is not positive")
+    return (np.max(y[after]) - final) / final * 100
+
+
+def measure_overshoot(directory, rsel):
+    table = read_sweep(directory, "overshoot.dat", "time", strict=False)
+    t = table.scale
+    check_covers(table.path, t, FIRST_SAMPLE, OVERSHOOT_SETTLED[1])
+    vref = table.real("vref")
+    final = window_mean(t, vref, *OVERSHOOT_SETTLED)
+    figures = [("vref", final)]
+    if not near_target(final, TARGETS[1]):
+        return figures, [f"overshoot_pct left out: VREF settles at {final:.6g} V"]
+    figures.append(("overshoot_pct", overshoot_pct(t, vref, OVERSHOOT_EDGE, final)))
+    return figures, []
+
+
 def measure_restart(directory, rsel):
     table = read_sweep(directory, "restart.dat", "time", strict=False)
     t = table.scale
@@ -392,6 +420,12 @@ def measure_restart(directory, rsel):
         figures.append(("t_restart_us", elapsed * 1e6))
         if note:
             notes.append(f"t_restart_us at {edge * 1e6:g} us: {note}")
+
+    final = window_mean(t, vref, *RESTART_EVENTS[-1][1])
+    if near_target(final, target):
+        figures.append(("dip_overshoot_pct", overshoot_pct(t, vref, DIP_END, final)))
+    else:
+        notes.append(f"dip_overshoot_pct left out: VREF settles at {final:.6g} V after the dip")
     return figures, notes
 
 
@@ -622,6 +656,7 @@ SUBCOMMANDS = {
     "psrr": (measure_psrr, True),
     "loop": (measure_loop, True),
     "restart": (measure_restart, True),
+    "overshoot": (measure_overshoot, False),
 }
 
 

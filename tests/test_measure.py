@@ -686,6 +686,73 @@ def test_restart_slow_event_is_not_dropped(tmp_path):
     assert restarts[0] < 20 and restarts[2] < 20
 
 
+def test_dip_overshoot_known_peak(tmp_path):
+    # 3% over 2.0 V, 30 us after the dip, then back to the target
+    t, v = restart_wave(1, (3e-6, 3e-6, 3e-6))
+    bump = 0.06 * np.exp(-((t - 1525.1e-6) / 2e-6) ** 2)
+    write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v + bump)])
+    result, figures = run("restart", tmp_path, rsel=1)
+    assert result.returncode == 0, result.stderr
+    assert values(figures, "dip_overshoot_pct") == pytest.approx([3.0], abs=0.01)
+
+    # a bump before the dip is not the dip's
+    bump = 0.06 * np.exp(-((t - 1400e-6) / 2e-6) ** 2)
+    write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v + bump)])
+    result, figures = run("restart", tmp_path, rsel=1)
+    assert values(figures, "dip_overshoot_pct") == pytest.approx([0.0], abs=1e-3)
+
+
+# OVERSHOOT BENCH
+
+def overshoot_wave(peak, delay=2e-6):
+    """VREF at 1.5 V, stepping to 2.0 V at the RSEL edge with a Gaussian bump of peak volts."""
+    t = np.unique(np.concatenate([np.arange(0, 180e-6, 0.02e-6), [180e-6]]))
+    v = np.where(t < measure.OVERSHOOT_EDGE, 1.5, 2.0)
+    v = v + peak * np.exp(-((t - measure.OVERSHOOT_EDGE - delay) / 0.5e-6) ** 2)
+    return t, v
+
+
+@pytest.mark.parametrize("peak", [0.02, 0.2])
+def test_overshoot_known_answer(tmp_path, peak):
+    t, v = overshoot_wave(peak)
+    write_wrdata(tmp_path / "overshoot.dat", "time", t, [("vref", v)])
+    result, figures = run("overshoot", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values(figures, "vref") == pytest.approx([2.0], abs=1e-6)
+    assert values(figures, "overshoot_pct") == pytest.approx([peak / 2.0 * 100], rel=1e-3)
+
+
+def test_overshoot_reads_after_the_edge_only(tmp_path):
+    # a spike before the edge is not counted, an undershoot reads below zero
+    t, v = overshoot_wave(-0.1)
+    v = v + 0.3 * np.exp(-((t - 100e-6) / 0.5e-6) ** 2)
+    write_wrdata(tmp_path / "overshoot.dat", "time", t, [("vref", v)])
+    result, figures = run("overshoot", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values(figures, "overshoot_pct") == pytest.approx([0.0], abs=1e-6)
+
+
+def test_overshoot_bad_inputs(tmp_path):
+    t, v = overshoot_wave(0.02)
+    keep = t < 170e-6
+    write_wrdata(tmp_path / "overshoot.dat", "time", t[keep], [("vref", v[keep])])
+    result, figures = run("overshoot", tmp_path)
+    assert result.returncode != 0 and figures == []
+
+    (tmp_path / "overshoot.dat").write_text(" time  vref\n 0.0 garbled\n")
+    result, figures = run("overshoot", tmp_path)
+    assert result.returncode != 0 and figures == []
+
+    (tmp_path / "overshoot.dat").unlink()
+    result, figures = run("overshoot", tmp_path)
+    assert result.returncode != 0 and figures == []
+
+    # stuck in the 1.5 V range: no figure, and the note says why
+    write_wrdata(tmp_path / "overshoot.dat", "time", t, [("vref", np.full_like(t, 1.5))])
+    result, figures = run("overshoot", tmp_path)
+    assert values(figures, "overshoot_pct") == [] and "settles at" in result.stderr
+
+
 # TC, OP AND NOISE GUARDS
 
 def test_tc_nearest_point_and_guard(tmp_path):
