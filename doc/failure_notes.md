@@ -98,6 +98,6 @@ Each value is now written in parentheses.
 
 ## Buffer wound up on a rising RSEL edge and after a supply dip
 
-With 20 pF on VREF, a rising RSEL edge took VREF 8.7% over 2.0 V at tt (overshoot bench), and the restart bench's supply dip took it 5 to 15% over.
+With 20 pF on VREF, a rising RSEL edge took VREF 8.7% over 2.0 V at tt (overshoot bench), and the design review read 11.2 to 21.0% over after the restart bench's supply dip.
 During the step the input pair switched fully and X, the gate of the output NMOS MN3, fell far below its working level, so MN3 was off while the output source charged the load, and X needed a fraction of a microsecond to come back once VREF reached its level. In the dip, VREF cannot be held at 2.0 V from a 2.0 V supply, so the loop drove X down in the same way.
 A source follower MC from VDD now holds X about 0.25 V under its working level, with its gate on a replica (MP4, MR2, MR1) of MN3's bias. With MR1 at 12 um the RSEL edge still read 2.05% at fast with 20 pF and the dip 5.3% at tt, so MR1 was narrowed to 6 um, which raises the clamp level. The overshoot bench then read at most 1.27% (fast, 20 pF) and the restart bench at most 3.92% after the dip (tt, 2.0 V range), with VREF moved by under 0.1 mV at 85 C against a clamp held off. PBIAS was seen to follow the supply edge within 50 mV, so no capacitor from PBIAS to VDD was added.
