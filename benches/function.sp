@@ -18,11 +18,11 @@ cload vref 0 {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xblocks.xperiphery.vbg) v(xdut.xblocks.vbg_raw) i(vsup)
+* Only the ports are saved, because the macro's flat extraction renames every
+* inner net (xblocks/VBG_RAW becomes xblocks_VBG_RAW).
+save v(vref) i(vsup)
 tran 20n 450u uic
-let vbg = v(xdut.xblocks.xperiphery.vbg)
-let vbg_raw = v(xdut.xblocks.vbg_raw)
 let idd = -i(vsup)
-wrdata function.dat vref vbg vbg_raw idd
+wrdata function.dat vref idd
 .endc
 .end

@@ -56,9 +56,12 @@ PSRR_SPOT = 10e3                # Hz
 PSRR_SPOTS = ((PSRR_SPOT, "10k"), (100e3, "100k"), (1e6, "1m"))
 SHARE_SPOTS = ((1e3, "1k"), (100e3, "100k"))
 
-# instance names of the blocks in clovref_open
-BLOCKS = {"xcore": "core", "xstartup": "startup", "xfilter": "noise_filter",
-          "xbuffer": "buffer", "xladder": "range_ladder", "xenable": "enable"}
+# instance names of the cells in clovref_open, and of the leaves inside the
+# periphery while it is a schematic
+BLOCKS = {"xcore": "core", "xperiphery": "periphery"}
+PERIPHERY_LEAVES = {"xstartup": "startup", "xfilter": "noise_filter", "xbuffer": "buffer",
+                    "xladder": "range_ladder", "xenable": "enable"}
+EXTRACTED_DEVICE = re.compile(r"^(x|rfloat)\d+$")
 
 NUMBER = re.compile(r"^[-+]?\d\.\d+e[-+]\d+$")
 NONFINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
@@ -339,8 +342,6 @@ def measure_function(directory, rsel):
     t = table.scale
     check_covers(table.path, t, FIRST_SAMPLE, END)
     vref = table.real("vref")
-    vbg = table.real("vbg")
-    vbg_raw = table.real("vbg_raw")
     idd = table.real("idd")
 
     start_target = TARGETS[rsel]
@@ -351,8 +352,6 @@ def measure_function(directory, rsel):
     settled_restart = window_mean(t, vref, *SETTLED_RESTART)
 
     figures = [
-        ("vbg_raw", window_mean(t, vbg_raw, *SETTLED_START)),
-        ("vbg", window_mean(t, vbg, *SETTLED_START)),
         ("vref", settled_start),
         ("vref_error_pct", error_pct(settled_start, start_target)),
         ("vref_error_pct", error_pct(settled_other, other_target)),
@@ -557,12 +556,19 @@ def device_totals(names):
 def block_of(device):
     """clovref block that holds a device, or 'bench' for the testbench's own."""
     path = device.split(".")
-    if "xblocks" in path:
-        inner = path[path.index("xblocks") + 1]
-        if inner in BLOCKS:
-            return BLOCKS[inner]
-        raise MeasureError(f"noise contribution '{device}' is in no known block")
-    return "bench"
+    if "xblocks" not in path:
+        return "bench"
+    inner = path[path.index("xblocks") + 1:]
+    if inner[0] == "xcore":
+        return "core"
+    if inner[0] == "xperiphery" and len(inner) > 1:
+        if inner[1] in PERIPHERY_LEAVES:
+            return PERIPHERY_LEAVES[inner[1]]
+        # Magic's extraction is flat, with devices named by number, and
+        # signoff ties each floating net to ground through an rfloat
+        if EXTRACTED_DEVICE.match(inner[1]):
+            return "periphery"
+    raise MeasureError(f"noise contribution '{device}' is in no known block")
 
 
 def noise_shares(path):

@@ -186,8 +186,6 @@ def power_up(runs, out):
     for rsel, label in RANGES.items():
         data = table(run_folder(runs, "function", f"tt_rsel_{rsel}"), "function.dat")
         axes.plot(data.scale * 1e6, data.real("vref"), label=f"VREF, from the {label}")
-    data = table(run_folder(runs, "function", "tt_rsel_0"), "function.dat")
-    axes.plot(data.scale * 1e6, data.real("vbg"), label="VBG", linewidth=0.8)
     axes.set_xlabel("time (us)", fontsize=8)
     axes.set_ylabel("V", fontsize=8)
     title(axes, "Power-up, range change and restart, tt, 10 pF")

@@ -93,7 +93,7 @@ def NOISE_DEVICES(f):
         ("onoise_n.xdut.xblocks.xcore.xamp.xm1.nsg13_hv_pmos_flicker", core_1 * 0.9),
         ("onoise_q.xdut.xblocks.xcore.xptat.xq1_1.qnpn13g2", core_2),
         ("onoise_q.xdut.xblocks.xcore.xptat.xq1_1.qnpn13g2_ib", core_2 * 0.5),
-        ("onoise_n.xdut.xblocks.xbuffer.xm1.nsg13_hv_pmos", buffer),
+        ("onoise_n.xdut.xblocks.xperiphery.xbuffer.xm1.nsg13_hv_pmos", buffer),
         ("onoise_ren", np.zeros_like(f)),
         ("onoise_ren_thermal", np.zeros_like(f)),
         ("onoise_spectrum", np.sqrt(core_1 ** 2 + core_2 ** 2 + buffer ** 2)),
@@ -550,15 +550,12 @@ def function_wave(rsel, scale=1.0):
 def test_function_figures(tmp_path, rsel):
     t, v, idd, levels, taus = function_wave(rsel)
     write_wrdata(tmp_path / "function.dat", "time", t,
-                 [("vref", v), ("vbg", np.full_like(t, 1.043)),
-                  ("vbg_raw", np.full_like(t, 1.05)), ("idd", idd)])
+                 [("vref", v), ("idd", idd)])
     result, figures = run("function", tmp_path, rsel=rsel)
     assert result.returncode == 0, result.stderr
 
     assert values(figures, "vref_error_pct") == pytest.approx([0.2, 0.3, 0.1], rel=1e-4)
     assert values(figures, "vref") == pytest.approx([levels["start"]], rel=1e-6)
-    assert values(figures, "vbg") == pytest.approx([1.043])
-    assert values(figures, "vbg_raw") == pytest.approx([1.05])
     assert values(figures, "idd_ua") == pytest.approx([120.0], rel=1e-6)
 
     start = taus["start"] * math.log(100)
@@ -575,11 +572,11 @@ def test_function_figures(tmp_path, rsel):
 def test_function_guard(tmp_path):
     t, v, idd, _, _ = function_wave(0, scale=0.8)
     write_wrdata(tmp_path / "function.dat", "time", t,
-                 [("vref", v), ("vbg", v), ("vbg_raw", v), ("idd", idd)])
+                 [("vref", v), ("idd", idd)])
     result, figures = run("function", tmp_path, rsel=0, env_dir=True)
     assert result.returncode == 0, result.stderr
     names = {name for name, _ in figures}
-    assert names == {"vbg_raw", "vbg", "vref", "vref_error_pct", "t_start_us", "settle_us"}
+    assert names == {"vref", "vref_error_pct", "t_start_us", "settle_us"}
     assert len(values(figures, "vref_error_pct")) == 3
     assert "idd_ua left out" in result.stderr
 
@@ -595,7 +592,7 @@ def test_function_event_that_never_settles(tmp_path):
     v = v.copy()
     v[creep] += 0.02 * levels["start"] * (t[creep] - 195e-6) / 5e-6
     write_wrdata(tmp_path / "function.dat", "time", t,
-                 [("vref", v), ("vbg", v), ("vbg_raw", v), ("idd", idd)])
+                 [("vref", v), ("idd", idd)])
     result, figures = run("function", tmp_path, rsel=1)
     assert result.returncode == 0, result.stderr
     starts = values(figures, "t_start_us")
@@ -608,16 +605,14 @@ def test_function_short_transient_fails(tmp_path):
     t, v, idd, _, _ = function_wave(0)
     keep = t <= 300e-6
     write_wrdata(tmp_path / "function.dat", "time", t[keep],
-                 [("vref", v[keep]), ("vbg", v[keep]), ("vbg_raw", v[keep]),
-                  ("idd", idd[keep])])
+                 [("vref", v[keep]), ("idd", idd[keep])])
     result, figures = run("function", tmp_path, rsel=0)
     assert result.returncode != 0 and figures == []
 
 
 def test_function_first_sample(tmp_path):
     t, v, idd, _, _ = function_wave(1)
-    columns = lambda keep: [("vref", v[keep]), ("vbg", v[keep]), ("vbg_raw", v[keep]),
-                            ("idd", idd[keep])]
+    columns = lambda keep: [("vref", v[keep]), ("idd", idd[keep])]
     keep = t >= 0.2e-9
     write_wrdata(tmp_path / "function.dat", "time", t[keep], columns(keep))
     result, figures = run("function", tmp_path, rsel=1)
@@ -830,10 +825,30 @@ def test_noise_shares_refuse_bad_files(tmp_path):
     result, figures = run("noise", tmp_path)
     assert result.returncode != 0 and "values, expected" in result.stderr
 
-    write_raw(tmp_path / "noise_devices.raw", f,
-              [("onoise_n.xdut.xblocks.xmystery.xm1.nsg13_hv_pmos", np.ones_like(f))])
-    result, figures = run("noise", tmp_path)
-    assert result.returncode != 0 and "no known block" in result.stderr
+    for name in ["onoise_n.xdut.xblocks.xmystery.xm1.nsg13_hv_pmos",
+                 "onoise_n.xdut.xblocks.xperiphery.xmystery.nsg13_hv_pmos",
+                 "onoise_n.xdut.xblocks.xperiphery"]:
+        write_raw(tmp_path / "noise_devices.raw", f, [(name, np.ones_like(f))])
+        result, figures = run("noise", tmp_path)
+        assert result.returncode != 0 and "no known block" in result.stderr, name
+
+
+def test_noise_shares_of_the_extracted_periphery(tmp_path):
+    # flat extraction: the periphery's devices are numbered, not in leaves
+    f = np.logspace(2, 6, 41)
+    write_wrdata(tmp_path / "noise.dat", "frequency", f, [("onoise_spectrum", np.full_like(f, 1e-7))])
+    write_op(tmp_path, vref=2.0)
+    devices = [("onoise_n.xdut.xblocks.xcore.xamp.xm1.nsg13_hv_pmos", np.full_like(f, 1e-8)),
+               ("onoise_n.xdut.xblocks.xperiphery.x12.nsg13_hv_pmos", np.full_like(f, 3e-8)),
+               ("onoise_r.xdut.xblocks.xperiphery.x7.rhigh", np.full_like(f, 1e-8)),
+               ("onoise_r.xdut.xblocks.xperiphery.rfloat3", np.full_like(f, 1e-12))]
+    for order in (devices, devices[::-1]):
+        write_raw(tmp_path / "noise_devices.raw", f, order)
+        result, figures = run("noise", tmp_path)
+        assert result.returncode == 0, result.stderr
+        split = shares(figures)
+        assert split["share_1k_core_pct"] == pytest.approx(100 / 11, abs=1e-3)
+        assert split["share_1k_periphery_pct"] == pytest.approx(1000 / 11, abs=1e-3)
 
 
 def test_core_tc_reads_vbg_raw(tmp_path):
