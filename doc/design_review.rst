@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed (R1 to R12), and the
-first whole circuit was reviewed again on its schematics (R13 to R18). The
-reviewers had no part in the design. The first round worked each case by hand
+first whole circuit was reviewed again on its schematics (R13 to R18), and
+the drawn core with the model a third time (R19 to R23). The reviewers had no
+part in the design. The first round worked each case by hand
 from the kit's model cards, the second ran single benches and a few extra
 sweeps. The table below keeps every finding, what the circuit now does about
 it, and the bench or row that covers it. No limit was eased.
@@ -178,3 +179,28 @@ it, and the bench or row that covers it. No limit was eased.
        slow and fast; on the extracted core they read a sigma/mean of 0.62%
        at tt, 0.62% at slow and 0.80% at fast, worst range.
      - the mismatch record under doc/records/, and the mismatch row in CI.
+   * - R19
+     - The buffer wound up while it slewed: VREF peaked 9.0% over 2.0 V at tt
+       after a rising RSEL edge into 20 pF, and 11.2 to 21.0% after the
+       restart bench's supply dip.
+     - serious
+     - A source follower from VDD holds X, the gate of the output NMOS, about
+       0.25 V under its working level, with its gate on a replica of the
+       output NMOS's bias (1.25 uA). The overshoot bench reads at most 1.27%
+       (fast, 20 pF) and the restart bench at most 3.92% after the dip (tt,
+       2.0 V range), against aims of 2% and 5%. PBIAS follows the supply edge
+       within 50 mV, so it has no capacitor to VDD.
+     - project rows rsel_overshoot (overshoot bench at 2, 10 and 20 pF) and
+       dip_overshoot (restart bench, both ranges), every corner; the
+       rsel_settling and both phase-margin rows.
+   * - R23
+     - Two records runs stopped with NaN in the power-up transient.
+     - open
+     - The loop_buffer case was rerun with the record's netlists, with the
+       periphery before its output clamp (each once more as a plain
+       transient saving PG, the start-up's kick node, VBG_RAW and Q3), and
+       with the present buffer. It converged every time, so the cause is not
+       found (see the failure notes). Both record cases stay on the pending
+       list.
+     - the records; pending rows records-tc-mismatch-slow-sample-30 and
+       records-crossing-slow-cold-3v6-loop-buffer.

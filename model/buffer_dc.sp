@@ -1,21 +1,20 @@
-clovref model: buffer and ladder gain, offset, transfer and noise
+clovref model: gain and offset of the periphery from VBG_RAW to VREF
 
 .option method=gear reltol=1e-4
 
-* VBG and IBIAS as the core gives them, from sources that add no noise
+* The core's outputs from sources: VBG_RAW, the bias current into IBIAS, and
+* PG at the core's level so that the start-up stays released. The filter has
+* no DC error, so VBG equals VBG_RAW here.
 vsup vdd 0 dc {vdd}
-vin vbg 0 dc 1 ac 1
+vin vbg_raw 0 dc 1
 iin vdd ibias dc 10u
+vpg pg 0 dc 1
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
 vrsel rsel_drive 0 dc 0
 rrsel rsel_drive rsel 1k
 
-xenable vdd 0 en pdn pdn_b enable
-xbuffer vdd 0 vbg inn vref ibias pdn pdn_b buffer
-xladder vdd 0 vref inn rsel range_ladder
-xcw4 ibias 0 cparasitic c=10f
-xcw5 inn 0 cparasitic c=10f
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
 cload vref 0 10p
 
 .control
@@ -24,9 +23,8 @@ set wr_vecnames
 
 * POINTS FROM THE CORE RUN
 
-* GAIN AND OFFSET
-* VREF at VBG and at VBG + 10 mV, each range, at each temperature; point
-* range * npoint + n holds temperature n
+* VREF at VBG_RAW and at VBG_RAW + 10 mV, each range, at each temperature;
+* point range * npoint + n holds temperature n
 setplot const
 let npoint = length(temperature)
 let vref_base = vector(2 * npoint)
@@ -42,8 +40,10 @@ while const.range < 2
     let input = const.vbg_in[const.point]
     let input_step = input + 10m
     let bias = const.ibias_in[const.point]
+    let gate = const.pg_in[const.point]
     option temp=$&celsius
     alter iin dc = $&bias
+    alter vpg dc = $&gate
     alter vin dc = $&input
     op
     let const.vref_base[const.slot] = v(vref)
@@ -62,22 +62,5 @@ let vref_high_1 = vref_step[npoint, 2 * npoint - 1]
 let vbg = vbg_in
 setscale temperature
 wrdata buffer_dc.dat vbg vref_low_0 vref_high_0 vref_low_1 vref_high_1
-
-* TRANSFER AND NOISE, EACH RANGE, AT THE CORNER TEMPERATURE
-option temp=$&corner_temp
-alter iin dc = $&ibias_corner
-alter vin dc = $&vbg_corner
-alter vrsel dc = 0
-ac dec 10 0.1 10meg
-wrdata buffer_ac_0.dat v(vref)
-noise v(vref) vin dec 10 0.1 10meg
-setplot previous
-wrdata buffer_noise_0.dat onoise_spectrum
-alter vrsel dc = $&vdd
-ac dec 10 0.1 10meg
-wrdata buffer_ac_1.dat v(vref)
-noise v(vref) vin dec 10 0.1 10meg
-setplot previous
-wrdata buffer_noise_1.dat onoise_spectrum
 .endc
 .end

@@ -1,22 +1,20 @@
-clovref model: core against temperature and supply, and noise at VBG
+clovref model: core against temperature and supply, and noise at VREF
 
 .option method=gear reltol=1e-4
 
 vsup vdd 0 dc {vdd} ac 1
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
+vrsel rsel_drive 0 dc 0
+rrsel rsel_drive rsel 1k
 
-xenable vdd 0 en pdn pdn_b enable
-xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias core
-xstartup vdd 0 pg pdn pdn_b startup
-xfilter vbg_raw vbg 0 pdn noise_filter
-xcw1 pg 0 cparasitic c=20f
-xcw2 vbg_raw 0 cparasitic c=20f
-xcw3 vbg 0 cparasitic c=20f
-
-* buffer bias input, the 4/4 um diode of the buffer's mirror
-vibias ibias ibias_load 0
-xload ibias_load ibias_load 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+* The two drawn cells joined as in clovref_open, both loops closed. The
+* buffer's bias current is read in a zero source on IBIAS, because the
+* periphery's nets are not reachable once it is extracted.
+xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias_core core
+vibias ibias_core ibias 0
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
+cload vref 0 10p
 
 .control
 set wr_singlescale
@@ -32,24 +30,27 @@ let npoint = ceil(105 / tc_step) + 1
 let temperature = vector(npoint) * tc_step - 20
 let temperature[npoint - 1] = 85
 let vbg_raw_t = vector(npoint)
-let vbg_t = vector(npoint)
+let pg_t = vector(npoint)
 let ibias_t = vector(npoint)
+let vref_t = vector(npoint)
 let point = 0
 while const.point < const.npoint
   let celsius = const.temperature[const.point]
   option temp=$&celsius
   op
   let const.vbg_raw_t[const.point] = v(vbg_raw)
-  let const.vbg_t[const.point] = v(vbg)
+  let const.pg_t[const.point] = v(pg)
   let const.ibias_t[const.point] = i(vibias)
+  let const.vref_t[const.point] = v(vref)
   let const.point = const.point + 1
 end
 setplot const
 let vbg_raw = vbg_raw_t
-let vbg = vbg_t
+let pg = pg_t
 let ibias = ibias_t
+let vref = vref_t
 setscale temperature
-wrdata core_tc.dat vbg_raw vbg ibias
+wrdata core_tc.dat vbg_raw pg ibias vref
 
 * SUPPLY, AT THE CORNER TEMPERATURE
 option temp=$&corner_temp
@@ -71,9 +72,28 @@ let vbg_raw = vbg_raw_s
 setscale supply
 wrdata core_supply.dat vbg_raw
 
-* NOISE AT VBG
-noise v(vbg) vsup dec 10 0.1 10meg
+* NOISE AT VREF, EACH RANGE
+* The operating point of each .noise is read first, so that a run left in
+* the off state is caught.
+alter vsup dc = $&vdd
+let vref_n = vector(2)
+op
+let const.vref_n[0] = v(vref)
+setplot const
+noise v(vref) vsup dec 10 0.1 10meg
 setplot previous
-wrdata core_noise.dat onoise_spectrum
+wrdata core_noise_0.dat onoise_spectrum
+alter vrsel dc = $&vdd
+op
+let const.vref_n[1] = v(vref)
+setplot const
+noise v(vref) vsup dec 10 0.1 10meg
+setplot previous
+wrdata core_noise_1.dat onoise_spectrum
+setplot const
+let range = vector(2)
+let vref = vref_n
+setscale range
+wrdata core_noise_op.dat vref
 .endc
 .end

@@ -88,7 +88,9 @@ The drawn core is 174.5 by 331.6 um (57,871 um2) with zero DRC errors in the kit
 
 model/clovref.sv is a real-number SystemVerilog model for Icarus Verilog (`iverilog -g2012`) with the ports of the macro. VDD and VSS are real inputs, EN and RSEL logic inputs, and VREF a real output. The die temperature is the real variable `temperature` inside the instance (27 C until set), and the update interval is the parameter STEP_NS (50 ns by default).
 
-The model reads its parameters from a file named by the plusarg `+clovref_params=FILE` (clovref.params by default). `signoff sim signoff/clovref.toml model --corner tt` writes that file as build/signoff/clovref/spec/model/tt/clovref.params (or under the folder given with `--out`), fitted to block simulations at that corner: VBG_RAW against temperature and supply from the core with its start-up and enable blocks, the gain and offset of each range from the buffer and ladder driven at the core's VBG and bias current, the power-up of the core and filter, an RSEL step and a power-down of the buffer, and .noise of the core, filter and buffer. The file holds:
+The model reads its parameters from a file named by the plusarg `+clovref_params=FILE` (clovref.params by default). `signoff sim signoff/clovref.toml model --corner tt` writes that file as build/signoff/clovref/spec/model/tt/clovref.params (or under the folder given with `--out`), fitted to runs of the two drawn cells, core and periphery, at that corner. Every figure of the fit is read at a port, because extraction renames the inner nets of the periphery. VBG_RAW, the bias current into IBIAS and PG are taken against temperature and supply from the core loaded by the periphery. The gain and offset of each range come from the periphery driven by sources at those levels, and because the filter has no DC error VBG is taken equal to VBG_RAW there. The filter's time constant is read from VREF after a 10 mV step on VBG_RAW, and the power-up of VBG is VBG_RAW of a core power-up passed through that time constant. An RSEL step and a power-down of the periphery give the buffer's dynamics, and .noise at VREF of the two cells gives the noise of each range.
+
+The file holds:
 
 | Parameter | Meaning |
 |---|---|
@@ -104,7 +106,19 @@ The model reads its parameters from a file named by the plusarg `+clovref_params
 
 With the plusarg `+clovref_noise_seed=N` the model adds noise that follows the table up to the Nyquist frequency of STEP_NS. A step of 1 ms suits the 0.1 to 10 Hz band (doc/records/model_noise.md). At the default step the added noise meets the table within 1% up to 30 kHz and reads up to 28% high towards the Nyquist frequency.
 
-The model bench compares the model with the whole circuit's VREF at 12 temperatures from -20 to 85 C in both ranges. The largest difference is 0.016 mV at tt (CI, model_agreement row, limit 3 mV), and 0.011 and 0.020 mV at slow and fast (the same bench in the model records). In 1 C steps at 3.3 V the model's box TC reads 6.9, 21.0 and 11.5 ppm/C at worst at tt, slow and fast (records), within 0.2 ppm/C of the transistor-level sweep at 3.3 V in 10 C steps (curves).
+The model_agreement row is taken at points that the fit never used. The bench runs the whole circuit (circuits/clovref.spice) at -15, 35 and 82.5 C, which lie midway between the 10 C points of the fit, at 3.0 and 3.6 V, in both ranges, and its figure is the largest |model - circuit| of VREF over those 12 points. The same bench runs the function bench's deck with VREF alone saved, and reads the start-up to 1% and the RSEL settling to 0.1% of the circuit and of the model as measure.py reads the startup and rsel_settling rows, each the worst of both ranges. The difference at the fit's own temperatures, in the 1.5 V range at the corner's supply, is printed as grid_error_mv and serves only as a consistency check.
+
+Two runs of `signoff sim signoff/clovref.toml model --corner tt` on 2026-12-26, both with the extracted core and the buffer's output clamp, printed these figures, the first with the periphery as its schematic and the second with the periphery as Magic extracts it from its layout:
+
+| Figure | Schematic periphery | Extracted periphery |
+|---|---|---|
+| VREF difference, worst of 12 points (vref_error_mv) | 0.030 mV | 0.030 mV |
+| Worst point | 82.5 C, 3.0 V, 2.0 V range | 82.5 C, 3.0 V, 2.0 V range |
+| VREF difference at the fit's points (grid_error_mv) | 0.0088 mV | 0.0088 mV |
+| Start-up to 1%, model and circuit | 50.34 and 50.26 us | 50.50 and 50.43 us |
+| RSEL settling to 0.1%, model and circuit | 0.738 and 0.708 us | 0.794 and 0.725 us |
+
+In 1 C steps at 3.3 V the model's box TC reads 6.9, 21.0 and 11.5 ppm/C at worst at tt, slow and fast (records), within 0.2 ppm/C of the transistor-level sweep at 3.3 V in 10 C steps (curves). Those records were run on 2026-12-25 with parameters fitted by the earlier form of the bench, which drove the leaf blocks.
 
 The model leaves out:
 

@@ -77,6 +77,7 @@ The buffer's Miller capacitor, which sets that crossing, grew from 60 by 60 um t
 
 Two runs of the records stopped in the power-up transient that gives each bench its operating point: sample 30 of the TC-over-mismatch record at slow, at 85 C, and the loop_buffer run of the slow process at -20 C and 3.6 V with 20 pF in the 2.0 V range. Every node, even EN behind its 1 kOhm source, read NaN, and ngspice reported "timestep too small" with trouble at the first Q3 npn13G2 of the extracted core. The other 29 samples and the other three loop_buffer runs of that crossing converged.
 For the mismatch sample, steps of 1 us, itl4 of 40 or 100, and rshunt of 1e15 Ohm stopped the same way; 250 ns steps converged and gave 22.1 ppm/C. The loop_buffer run had 100 ns steps already, so the step alone is not the cause. The cause is not found and nothing is changed; both runs are on the pending list, and CI's runs, with the same fixed seeds and netlists, all converge.
+We reran the loop_buffer case (`signoff sim signoff/clovref.toml loop_buffer --corner slow --at vdd=3.6 --at cload=20p --at rsel=1`) on 2026-12-26, once with the leaf schematics as the record ran them (with wire loads) and once with the periphery without wire loads, both before the buffer's output clamp and with the extracted core of that day. Both converged and read 73.5 and 75.4 deg, and the same run with the present buffer read 75.3 deg. A copy of the deck that replaced the power-up of optran by a plain 300 us transient with the same 10 us ramp, saving PG, the start-up's kick node, VBG_RAW and the Q3 node of the extracted core, also ran to its end with no NaN, with PG settling at 2.33 V, kick at 0 V, VBG_RAW at 1.048 V and Q3 at 0.721 V. The failure did not come back, so there was no last good step to read, and its cause stays unknown. The TC-over-mismatch sample was not rerun.
 
 ## Model took a new range at once
 
