@@ -18,13 +18,17 @@ all: netlist
 test:
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails, and the target fails if
-# either does.
+# Every configuration runs even when an earlier one fails, and the target
+# fails if any does.
+CONFIGS := core periphery clovref macro
+
 signoff: netlist layout extract
 	@mkdir -p build
 	status=0; \
-	signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} = 0 || status=1; \
-	signoff run signoff/clovref.toml 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} = 0 || status=1; \
+	for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log; \
+		test $${PIPESTATUS[0]} = 0 || status=1; \
+	done; \
 	exit $$status
 
 check: netlist layout extract test signoff
@@ -35,7 +39,10 @@ check: netlist layout extract test signoff
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile "$(MAGICRC)"
 
-layout: build/layout/core.gds build/layout/periphery.gds
+layout: build/layout/core.gds build/layout/periphery.gds build/layout/clovref.gds
+
+build/layout/clovref.gds: build/layout/core.gds build/layout/periphery.gds
+build/layout/clovref.lef: build/layout/clovref.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

@@ -269,62 +269,59 @@ proc bjt::draw {} {
     dict set pins VSS [list $qxr $ytop]
 }
 # CORE
-# core_amp sits over core_bjt with a channel between them. Each net drops
-# from the amplifier's Metal3 pin column to a Metal4 run of its own, which
-# goes to core_bjt's pin or out to the right edge as a port. VA and VB take
-# the lowest runs so that the core_bjt pins come up without crossing any.
+# core_amp sits right over core_bjt. VA, VB and VBG_RAW drop from the
+# amplifier's Metal3 columns to Metal4 runs in the narrow gap between the two
+# and on to core_bjt's pins. VA takes the lowest run and VBG_RAW, whose pin is
+# far left of the columns, the highest, so that no pin comes up across a run.
+# The ports leave on Metal4 runs over the amplifier's resistor bank to the
+# right edge, VSS on core_bjt's top bar.
 proc bjt::top {} {
     variable pins
-    load core_amp
-    select top cell
-    lassign [select bbox] amp_x1 amp_y1 amp_x2 amp_y2
-    select clear
+    foreach cell {core_amp core_bjt} {
+        load $cell
+        select top cell
+        set bbox($cell) [select bbox]
+        select clear
+    }
+    lassign $bbox(core_amp) amp_x1 amp_y1 amp_x2 amp_y2
 
     load core
     place core_bjt 0 0
-    lassign [dict get $pins VSS] bjt_right bjt_top
+    set bjt_top [lindex [dict get $pins VSS] 1]
     set ax [expr {-$amp_x1}]
-    set right [expr {max($ax + $amp_x2, $bjt_right)}]
-
-    set y [expr {$bjt_top + 1.0}]
-    foreach net {VA VB} {
-        lassign [dict get $pins $net] xb
-        lappend runs [list $net $y 0.3 $xb]
-        set y [expr {$y + 1.0}]
-    }
-    foreach net {VBG_RAW PDN PDN_B PG_OUT PG IBIAS VDD} {
-        set half [expr {$net eq "VDD" ? 1.0 : 0.3}]
-        set y [expr {$y + $half - 0.3}]
-        lappend runs [list $net $y $half edge]
-        set y [expr {$y + $half + 0.7}]
-    }
-    set ay [expr {$y + 1.0 - $amp_y1}]
+    set ay [expr {$bjt_top + 2.5 - $amp_y1}]
     place core_amp $ax $ay
+    set right [expr {max($ax + $amp_x2, [lindex $bbox(core_bjt) 2])}]
 
-    foreach run $runs {
-        lassign $run net y half xb
+    set y [expr {$bjt_top + 0.6}]
+    foreach net {VA VB VBG_RAW} {
+        lassign [dict get $pins $net] xb
         lassign $amp::column($net) cx width
         set x [expr {$ax + $cx}]
         set w2 [expr {$width / 2.0}]
-        rect metal3 [expr {$x - $w2}] [expr {$y - $half}] [expr {$x + $w2}] [expr {$ay + $amp_y1 + 0.5}]
-        rect via3 [expr {$x - $w2}] [expr {$y - $half}] [expr {$x + $w2}] [expr {$y + $half}]
-        if {$xb eq "edge"} {
-            pin $net metal4 [expr {$x - $w2}] [expr {$y - $half}] $right [expr {$y + $half}]
-        } else {
-            rect metal4 $x [expr {$y - $half}] $xb [expr {$y + $half}]
-            rect metal4 [expr {$xb - 0.3}] [expr {$bjt_top - 1.0}] [expr {$xb + 0.3}] [expr {$y + $half}]
-        }
+        rect metal3 [expr {$x - $w2}] [expr {$y - 0.3}] [expr {$x + $w2}] [expr {$ay + $amp_y1 + 0.5}]
+        rect via3 [expr {$x - $w2}] [expr {$y - 0.3}] [expr {$x + $w2}] [expr {$y + 0.3}]
+        rect metal4 $x [expr {$y - 0.3}] $xb [expr {$y + 0.3}]
+        rect metal4 [expr {$xb - 0.3}] [expr {$bjt_top - 1.0}] [expr {$xb + 0.3}] [expr {$y + 0.3}]
+        set y [expr {$y + 0.9}]
     }
 
-    # VBG_RAW also down to core_bjt, VSS straight onto core_bjt's top bar
-    lassign [dict get $pins VBG_RAW] xb
-    set y [lindex [lsearch -index 0 -inline $runs VBG_RAW] 1]
-    rect metal4 [expr {$xb - 0.3}] [expr {$bjt_top - 1.0}] [expr {$xb + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$xb - 0.3}] [expr {$y - 0.3}] [expr {$ax + [lindex $amp::column(VBG_RAW) 0]}] [expr {$y + 0.3}]
+    set y [expr {$ay + $amp::edge_y}]
+    foreach net {VBG_RAW PDN PDN_B PG_OUT PG IBIAS VDD} {
+        set half [expr {$net eq "VDD" ? 1.0 : 0.3}]
+        set y [expr {$y + $half}]
+        lassign $amp::column($net) cx width
+        set x [expr {$ax + $cx}]
+        set w2 [expr {$width / 2.0}]
+        rect via3 [expr {$x - $w2}] [expr {$y - $half}] [expr {$x + $w2}] [expr {$y + $half}]
+        pin $net metal4 [expr {$x - $w2}] [expr {$y - $half}] $right [expr {$y + $half}]
+        set y [expr {$y + $half + 0.4}]
+    }
+
     lassign $amp::column(VSS) cx width
     set x [expr {$ax + $cx}]
     rect metal3 [expr {$x - $width / 2.0}] [expr {$bjt_top - 1.1}] [expr {$x + $width / 2.0}] [expr {$ay + $amp_y1 + 0.5}]
-    pin VSS metal3 [expr {$bjt_right - 1.0}] [expr {$bjt_top - 1.1}] $right $bjt_top
+    pin VSS metal3 [expr {[lindex [dict get $pins VSS] 0] - 1.0}] [expr {$bjt_top - 1.1}] $right $bjt_top
 }
 
 # CORE_AMP
@@ -334,6 +331,7 @@ namespace eval amp {
     variable tracks {}      ;# net y x1 x2 layer, joined to the net's column later
     variable column
     variable nwell {}       ;# body net, then the boxes of its rows
+    variable edge_y         ;# lowest free Metal4 over the bank, for the port runs
 }
 
 # GEOMETRY PROCEDURES
@@ -374,7 +372,7 @@ proc amp::tie {kind x1 x2 y net} {
 # MOS ROW
 # Each item is {model w l gates strips}: gate nets left to right and the nf+1
 # source/drain strip nets. Gates reach M2 tracks below the row, strips M2
-# tracks above it, and every track runs right to its net's column. The body
+# tracks above it, and every track runs on to its net's column. The body
 # is VDD or VSS unless named.
 proc amp::mos_row {kind x0 y0 items {body ""}} {
     variable tracks
@@ -447,11 +445,14 @@ proc amp::mos_row {kind x0 y0 items {body ""}} {
 }
 
 # RESISTOR BANK
-# Each item is {l bottom top}: nets at the two heads. A net named here twice
-# on neighbouring heads is joined by an M2 bar, the rest drop on M3 to M4
-# tracks under the bank.
+# Each item is {l bottom top}: nets at the two heads. Neighbouring heads of a
+# local net share an M2 bar, and a local net whose heads are further apart
+# (the middle node of an ABBA pair) gets an M3 bar over the heads between.
+# The heads of a net with a column reach one M4 track of that net on M3,
+# under the bank, or over it for a net on top heads alone.
 proc amp::res_bank {x0 y0 pitch items} {
     variable tracks
+    variable column
     set heads {}
     set k 0
     foreach item $items {
@@ -464,23 +465,40 @@ proc amp::res_bank {x0 y0 pitch items} {
 
     set local {}
     foreach head $heads { dict lappend local [lindex $head 0] $head }
+    set y1 [tcl::mathfunc::max {*}[lmap head $heads {lindex $head 2}]]
     set drop 0
+    set rise 0
     dict for {net list} $local {
-        lassign $list a b
-        if {[llength $list] == 2 && abs([lindex $b 1] - [lindex $a 1] - $pitch) < 0.01} {
-            rect metal2 [lindex $a 1] [expr {[lindex $a 2] - 0.185}] \
-                [lindex $b 1] [expr {[lindex $a 2] + 0.185}]
+        if {![info exists column($net)]} {
+            lassign $list a b
+            lassign $a - xa y
+            set xb [lindex $b 1]
+            if {abs($xb - $xa - $pitch) < 0.01} {
+                rect metal2 $xa [expr {$y - 0.185}] $xb [expr {$y + 0.185}]
+            } else {
+                via via2 $xa $y
+                via via2 $xb $y
+                rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+            }
             continue
         }
-        foreach head $list {
-            lassign $head net x y
+        if {[tcl::mathfunc::min {*}[lmap head $list {lindex $head 2}]] > $y0} {
+            set ty [expr {$y1 + 1.0 + $rise * 0.8}]
+            incr rise
+        } else {
             set ty [expr {$y0 - 1.0 - $drop * 0.8}]
-            via via2 $x $y
-            rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            via via3 $x $ty
-            lappend tracks [list $net $ty [expr {$x - 0.2}] [expr {$x + 0.2}] metal4]
             incr drop
         }
+        set xs {}
+        foreach head $list {
+            lassign $head - x y
+            via via2 $x $y
+            rect metal3 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
+            via via3 $x $ty
+            lappend xs $x
+        }
+        lappend tracks [list $net $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] metal4]
     }
 }
 
@@ -507,15 +525,15 @@ proc amp::mim {x y size bottom top} {
 }
 
 # CHANNEL
-# One M3 column a net between the MOS rows and the passives; each track is
-# carried to its column and dropped on it.
+# One M3 column a net, from the mirror rows' end dummies to the bank. Each
+# track is carried to its column and dropped on it.
 proc amp::columns {x0 nets} {
     variable column
     set x $x0
     foreach net $nets {
-        set width [expr {$net in {VDD VSS} ? 2.0 : 0.4}]
+        set width [expr {$net in {VDD VSS} ? 2.0 : 0.3}]
         set column($net) [list [expr {$x + $width / 2.0}] $width]
-        set x [expr {$x + $width + 0.4}]
+        set x [expr {$x + $width + 0.3}]
     }
     return $x
 }
@@ -566,7 +584,7 @@ proc draw_core_amp {} {
 
     set mirror_gates [list VDD {*}[lrepeat 8 PG] VDD]
     set x0 1.5
-    set y 2.0
+    set y 1.0
 
     # NMOS: input-side sinks and cascodes
     set y [amp::mos_row nmos $x0 $y {
@@ -656,19 +674,29 @@ proc draw_core_amp {} {
     }
 
     # Channel
+    # The columns start over the mirror rows' end dummies (9.7 um inside the
+    # NWell edge), so that no active finger has Metal3 over it.
     set pins {VDD VSS PDN PDN_B PG_OUT PG IBIAS VBG_RAW VA VB}
     set nets [concat $pins {PCAS NBIAS NCAS NSINK sa sb sc si t f1 f2 x1 x2 s1 s2 sd p1 p2 n2 z}]
-    set cx1 [amp::columns [expr {$nwell_x2 + 2.0}] $nets]
+    set cx1 [amp::columns [expr {$nwell_x2 - 9.7}] $nets]
 
     # Passives
-    set bank_y 14.0
-    amp::res_bank [expr {$cx1 + 7.0}] $bank_y 2.6 {
+    # RN1, RN2 and RP1, RP2 in ABBA order, each quad between two dummies tied
+    # to VSS. The MIM capacitor sits above the bank, beside the input pair
+    # rows, and the zero resistor has both ends at its top to keep z short.
+    set bank_x [expr {$cx1 + 0.6}]
+    set bank_y 7.6
+    set pitch 2.6
+    set bank {
+        {80 VSS VSS} {80 s1 s1m} {80 s2 s2m} {80 VSS s2m} {80 VSS s1m} {80 VSS VSS}
         {80 sd sd1} {80 sd2 sd1} {80 sd2 sd3} {80 VSS sd3}
-        {80 s1 s1m} {80 VSS s1m} {80 s2 s2m} {80 VSS s2m}
-        {100 VDD p1m} {100 p1 p1m} {100 VDD p2m} {100 p2 p2m}
-        {125 x2 zm} {125 z zm}
+        {100 VSS VSS} {100 VDD p1m} {100 VDD p2m} {100 p2 p2m} {100 p1 p1m} {100 VSS VSS}
+        {125 zm x2} {125 zm z}
     }
-    amp::mim [expr {$cx1 + 7.0}] [expr {$bank_y + 132.0}] 50 PG_OUT z
+    amp::res_bank $bank_x $bank_y $pitch $bank
+    set bank_x2 [expr {$bank_x + ([llength $bank] - 1) * $pitch + 0.7}]
+    amp::mim [expr {$bank_x2 - 51.2}] [expr {$bank_y + 126.0}] 50 PG_OUT z
+    set amp::edge_y [expr {$bank_y - 0.5}]
 
     amp::channel $pins
     foreach net $pins { amp::pin $net }
