@@ -18,16 +18,22 @@ all: netlist
 test:
 	python3 -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails, and the target
-# fails if any does.
+# The four configurations run at once, so that the small ones fill the cores
+# that the long one leaves idle. Each log is printed when all are done, and
+# the target fails if any run failed or left no status.
 CONFIGS := core periphery clovref macro
 
 signoff: netlist layout extract
 	@mkdir -p build
-	status=0; \
+	@rm -f $(CONFIGS:%=build/signoff-%.status)
+	@for config in $(CONFIGS); do \
+		{ signoff run signoff/$$config.toml > build/signoff-$$config.log 2>&1; \
+		  echo $$? > build/signoff-$$config.status; } & \
+	done; wait
+	@status=0; \
 	for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log; \
-		test $${PIPESTATUS[0]} = 0 || status=1; \
+		cat build/signoff-$$config.log; \
+		test "$$(cat build/signoff-$$config.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	exit $$status
 
@@ -81,8 +87,8 @@ model-records: netlist layout extract
 	bash doc/records/record.sh model_tc model_noise
 
 # DATASHEET CURVES
-# Needs matplotlib. The runs are left in build/plots; the drawn core is
-# rendered with KLayout's Python module. Both tc runs hold 3.3 V. The 30
+# Needs matplotlib. The runs are left in build/plots; the drawn core and the
+# macro are rendered with KLayout's Python module. Both tc runs hold 3.3 V. The 30
 # mismatch samples of the tc_mismatch row, drawn with signoff's fixed seeds,
 # run at tt alone, because --corner would also draw them at each corner it
 # names (about 25 min on 3 cores).
@@ -90,6 +96,7 @@ PLOTS_JOBS := 3
 
 plots: netlist layout extract
 	$${PYTHON_EXE:-python3} doc/render_layout.py build/layout/core.gds doc/core_layout.png
+	$${PYTHON_EXE:-python3} doc/render_layout.py build/layout/clovref.gds doc/macro_layout.png
 	signoff sim signoff/clovref.toml function restart --corner tt -j $(PLOTS_JOBS) --out build/plots/tt
 	signoff sim signoff/clovref.toml function --corner tt --at cload=2p,20p -j $(PLOTS_JOBS) --out build/plots/cload
 	signoff sim signoff/clovref.toml noise psrr --corner tt,slow,fast -j $(PLOTS_JOBS) --out build/plots/corners

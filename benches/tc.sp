@@ -5,7 +5,9 @@ clovref temperature coefficient, box method
 .param vdd=3.3 rsel=0 en=1 tstep=10
 .csparam tc_step={tstep}
 .include ../circuits/clovref.spice
-.option method=gear reltol=1e-4
+* trtol=50 only loosens the power-up path of each point's optran. VREF and
+* VBG at its end matched the default's to 0.1 uV at slow, in 37% less time.
+.option method=gear reltol=1e-4 trtol=50
 
 vsup vdd 0 dc {vdd}
 ven en_drive 0 dc {en*vdd}

@@ -193,6 +193,38 @@ it, and the bench or row that covers it. No limit was eased.
      - project rows rsel_overshoot (overshoot bench at 2, 10 and 20 pF) and
        dip_overshoot (restart bench, both ranges), every corner; the
        rsel_settling and both phase-margin rows.
+   * - R20
+     - The model's agreement row compared the model with the netlists it was
+       fitted to, at the fit's own temperatures.
+     - serious as a claim
+     - The model bench now takes the figure at -15, 35 and 82.5 C, midway
+       between the fit's 10 C points, at 3.0 and 3.6 V, in both ranges, on
+       the whole circuit, and prints the model's start-up and RSEL settling
+       beside the circuit's from the function bench's schedule. Its block
+       decks use only the two drawn cells. The difference at the fit's own
+       points is printed as grid_error_mv, a consistency check.
+     - model_agreement row at tt; the range fault, which inverts RSEL ahead
+       of the periphery at the top level.
+   * - R21
+     - The error amplifier's degeneration and load resistors were placed
+       side by side, not interleaved.
+     - moderate
+     - RN1A/B and RN2A/B, and RP1A/B and RP2A/B, are each ABBA with a dummy
+       at each end, as the row of R and kR is.
+     - lvs of signoff/core.toml; the mismatch row and record.
+   * - R22
+     - The drawn core was 1.9 times its planned area, with 26% of its box
+       empty.
+     - moderate for a hard macro
+     - The amplifier's net columns run over the mirror's end dummies, and the
+       resistor bank and Miller capacitor moved into the strip beside Q3. The
+       core is 144.8 by 309.5 um (44,821 um2, 12% of the box empty). The
+       macro is 74,622 um2, over the plan's aim of 65,000 um2, because the
+       periphery's 20 pF filter and 6.5 pF Miller capacitors take about
+       17,800 um2 of MIM even when drawn over its devices. The aim stays on
+       the pending list.
+     - core.area_um2, periphery.area_um2 and clovref.area_um2; pending row
+       macro-area-aim.
    * - R23
      - Two records runs stopped with NaN in the power-up transient.
      - open

@@ -21,11 +21,12 @@ RSEL ─────────────────────────
 | error_amp | circuits/error_amp.sch | folded PMOS pair (320/4 um a side) in an NWell of its own, fold sinks and mirror loads degenerated in rppd, PMOS common-source second stage of 20 uA driving PG, 3.75 pF Miller capacitor with a 65 kOhm zero |
 | startup | circuits/startup.sch | quarter-size sense copy of the core current against a 0.6 uA rhigh reference, weak PG pull-down |
 | noise_filter | circuits/noise_filter.sch | 483 kOhm rhigh and 20 pF cap_cmim, both ends held at VSS while PDN |
-| buffer | circuits/buffer.sch | two-stage Miller amplifier, PMOS input pair, NMOS output stage with a 50 uA PMOS source |
+| buffer | circuits/buffer.sch | two-stage Miller amplifier, PMOS input pair, NMOS output stage with a 50 uA PMOS source, and a follower that holds the output NMOS's gate near its working level while VREF slews or VDD dips |
 | range_ladder | circuits/range_ladder.sch | 23 rhigh units of 4.3 kOhm, NMOS tap switches driven in antiphase from RSEL |
 | enable | circuits/enable.sch | two inverters making PDN and PDN_B from EN |
-| core | circuits/core.spice, layout/core.tcl | ptat_core and error_amp, the drawn block, with the amplifier's output PG_OUT and the gates on PG as separate pins |
-| clovref | circuits/clovref.spice | the top level (ports VDD VSS EN RSEL VREF), which closes both loops of clovref_open, the list of blocks and routes that the loop-gain benches probe |
+| core | circuits/core.spice, layout/core.tcl | ptat_core and error_amp, the first drawn cell, with the amplifier's output PG_OUT and the gates on PG as separate pins |
+| periphery | circuits/periphery.spice, layout/periphery.tcl | startup, noise_filter, buffer, range_ladder and enable, the second drawn cell, with the ladder's tap TAP and the buffer's input INN as separate pins |
+| clovref | circuits/clovref.spice, layout/clovref.tcl | the top level (ports VDD VSS EN RSEL VREF), which closes both loops of clovref_open, the two cells that the loop-gain benches probe; drawn as the two cells, their routes and a VDD and VSS ring, with a LEF abstract |
 | model | model/clovref.sv | real-number SystemVerilog model for Icarus Verilog, whose parameters the model bench fits to block simulations at each corner (see the datasheet) |
 
 ## Results
@@ -69,20 +70,29 @@ Rows not met, records that stopped, and parts not built yet are listed in signof
 
 ```
 make          # netlists the schematics and runs the function bench at tt, both ranges
-make check    # what CI runs: netlists, the drawn core and its extraction, the tests, then signoff run on both configurations
+make check    # what CI runs: netlists, the drawn cells, the macro and its LEF, the core's extraction, the tests, then signoff run on all four configurations
 make records  # the long sweeps outside CI, written under doc/records/ (about 2 h on 8 cores)
 make model-records  # only the two records that use the model (about 15 min)
-make plots    # the datasheet's curves and the picture of the drawn core (needs matplotlib, about 30 min)
+make plots    # the datasheet's curves and the pictures of the drawn core and macro (needs matplotlib, about 30 min)
 ```
 
-The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Icarus Verilog 13 (iverilog and vvp), Python 3 with numpy and pytest (and matplotlib for `make plots`), KLayout's Python module (in $PYTHON_EXE, for the layout script's rppd marker and the layout picture), and `signoff`, the sign-off command of this machine. `signoff run signoff/core.toml` judges the drawn core (DRC in the kit's decks, LVS in Magic and Netgen, extraction, and the core_tc bench); `signoff run signoff/clovref.toml` runs every bench of the macro at the corners of signoff/clovref.limits.toml, with the extracted core and the other blocks as schematics, and judges each figure. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Icarus Verilog 13 (iverilog and vvp), Python 3 with numpy and pytest (and matplotlib for `make plots`), KLayout's Python module (in $PYTHON_EXE, for the layout scripts' resistor marker layers and pin read-back, and the layout pictures), and `signoff`, the sign-off command of this machine. Four configurations are judged by it:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/core.toml | analog | the drawn core: DRC in the kit's decks, LVS in Magic and Netgen, extraction, and the core_tc bench |
+| signoff/periphery.toml | analog | the drawn periphery: DRC, LVS, extraction, the periphery_noise bench, and the planted tap fault |
+| signoff/clovref.toml | models | every row of the specification and the project's own rows, at the corners of signoff/clovref.limits.toml, with both cells as extracted |
+| signoff/macro.toml | analog | the whole macro: DRC, LVS, the LEF abstract, and the macro_function bench on its flat extraction |
+
+Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Folder | Holds |
 |---|---|
-| circuits/ | leaf schematics and symbols, core.spice, clovref.spice, and the scripts that typed out the regular parts of ptat_core.sch (its bipolar arrays) and all of noise_filter.sch |
-| layout/ | core.tcl, the Magic script that draws the core |
+| circuits/ | leaf schematics and symbols, core.spice, periphery.spice, clovref.spice, and the scripts that typed out the regular parts of ptat_core.sch (its bipolar arrays) and all of noise_filter.sch |
+| layout/ | core.tcl, periphery.tcl and clovref.tcl, the Magic scripts that draw the two cells and the macro |
 | benches/ | one ngspice deck a bench (tc.sp serves tc, core_tc and the records' tc_fine, by its step parameter), the Tian probe, and measure.py, which turns each bench's data into figures |
 | model/ | clovref.sv, its testbenches, and characterise.py with its decks, the model bench that fits the parameters and compares the model with the whole circuit |
-| signoff/ | clovref.toml and core.toml, the locked clovref.limits.toml and core.limits.toml, and pending |
+| signoff/ | clovref.toml, core.toml, periphery.toml and macro.toml, the locked limits files that they include, and pending |
 | tests/ | tests of measure.py, of the model and its bench, and of the records' scripts, their cases in cases/, and the planted faults in faults/ |
 | doc/ | the datasheet, the design review table, failure notes, the resistor noise check, the plots and their scripts, and records/ with the long sweeps |
