@@ -1,6 +1,7 @@
 clovref model: core against temperature and supply, and noise at VREF
 
-.option method=gear reltol=1e-4
+* trtol=50 loosens only the power-up path of each optran, as in the tc bench
+.option method=gear reltol=1e-4 trtol=50
 
 vsup vdd 0 dc {vdd} ac 1
 ven en_drive 0 dc {vdd}

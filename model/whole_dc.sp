@@ -1,6 +1,7 @@
 clovref model: the whole circuit at the agreement points, one supply
 
-.option method=gear reltol=1e-4
+* trtol=50 loosens only the power-up path of each optran, as in the tc bench
+.option method=gear reltol=1e-4 trtol=50
 
 vsup vdd 0 dc {supply}
 ven en_drive 0 dc {supply}
