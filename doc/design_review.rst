@@ -186,9 +186,10 @@ it, and the bench or row that covers it. No limit was eased.
      - serious
      - A source follower from VDD holds X, the gate of the output NMOS, about
        0.25 V under its working level, with its gate on a replica of the
-       output NMOS's bias (1.25 uA). The overshoot bench reads at most 1.27%
-       (fast, 20 pF) and the restart bench at most 3.92% after the dip (tt,
-       2.0 V range), against aims of 2% and 5%. PBIAS follows the supply edge
+       output NMOS's bias (1.25 uA). In CI, with both cells extracted, the
+       overshoot bench reads at most 1.31% (fast, 20 pF) and the restart
+       bench at most 4.29% after the dip (tt, 2.0 V range), against aims of
+       2% and 5%. PBIAS follows the supply edge
        within 50 mV, so it has no capacitor to VDD.
      - project rows rsel_overshoot (overshoot bench at 2, 10 and 20 pF) and
        dip_overshoot (restart bench, both ranges), every corner; the

@@ -15,7 +15,7 @@ import measure  # noqa: E402
 RANGES = {0: "1.5 V range", 1: "2.0 V range"}
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-NETLIST = "extracted core, other blocks schematic"
+NETLIST = "core and periphery as extracted"
 SIZE = (5, 3.2)
 SAMPLES = 30
 

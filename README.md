@@ -31,36 +31,62 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 0517bda on 2026-12-25 (`.ci/run`, which runs `make check`: 26 min on 8 cores, ending SIGNOFF PASS for both signoff/core.toml and signoff/clovref.toml). In every bench the core (ptat_core and error_amp) is the netlist extracted by Magic from the drawn layout, with the other blocks as xschem netlists of their schematics (the kit's devices and estimated wire loads). Only the model row compares the model with that circuit. Limits are those of the specification; the tc_mismatch, restart and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit c50316b on 2026-12-26 (`.ci/run`, which runs `make check`: 34.6 min on 8 cores, ending SIGNOFF PASS for each of the four configurations). The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.025% | 0.40% | 0.43% |
-| Start-up to 1% after the ramp (function) | at most 150 us | 50.4 us | 75.8 us | 30.8 us |
-| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.78 us | 0.97 us | 0.65 us |
-| Supply current, enabled (function) | at most 200 uA at tt | 179.5 uA | not judged | not judged |
-| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 80.4 | 68.4 | 110.5 |
-| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 99.6 uV | 91.4 uV | 113.7 uV |
-| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 7.0 | 21.1 | 11.8 |
-| Box TC of each of 30 mismatch samples, 2.0 V range, 3.3 V (tc_mismatch) | at most 60 ppm/C | 41.9 (worst sample) | records | records |
-| Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 0.69% | records | records |
-| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 69.6 dB | 70.7 dB | 69.3 dB |
-| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 79.2 | 85.2 | 75.9 |
-| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.6 | 73.2 | 67.8 |
-| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.6 | 73.2 | 67.8 |
-| Model against the whole circuit, -20 to 85 C, both ranges (model) | at most 3 mV at tt | 0.016 mV | 0.011 mV (records) | 0.020 mV (records) |
-| Restart after 1 us and 1 ms EN-low pulses and a supply dip (restart) | at most 150 us | 50.3 us | 75.5 us | 30.7 us |
+| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.026% | 0.40% | 0.44% |
+| Start-up to 1% after the ramp (function) | at most 150 us | 50.4 us | 75.7 us | 30.8 us |
+| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.73 us | 0.89 us | 0.59 us |
+| Supply current, enabled (function) | at most 200 uA at tt | 180.8 uA | not judged | not judged |
+| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 80.5 | 68.6 | 114.0 |
+| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 100.1 uV | 92.8 uV | 117.8 uV |
+| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 7.0 | 21.1 | 11.7 |
+| Box TC of each of 30 mismatch samples, 2.0 V range, 3.3 V (tc_mismatch) | at most 60 ppm/C | 43.5 (worst sample) | records | records |
+| Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 0.63% | records | records |
+| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 69.6 dB | 66.9 dB | 74.5 dB |
+| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 81.8 | 85.5 | 76.3 |
+| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.6 | 73.5 | 67.7 |
+| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.6 | 73.5 | 67.7 |
+| Model against the whole circuit, off the fit's points, 3.0 and 3.6 V, both ranges (model) | at most 3 mV at tt | 0.030 mV | not run | not run |
+| Restart after 1 us and 1 ms EN-low pulses and a supply dip (restart) | at most 150 us | 50.4 us | 75.6 us | 30.8 us |
+| Overshoot after a rising RSEL edge, 2, 10 and 20 pF (overshoot, rsel_overshoot) | at most 2% | 1.10% | 0.93% | 1.31% |
+| Overshoot after the restart bench's supply dip, both ranges (restart, dip_overshoot) | at most 5% | 4.29% | 4.06% | 2.61% |
 | VBG_RAW box TC of the extracted core, 3.0 and 3.6 V (core_tc, signoff/core.toml) | at most 60 ppm/C | 6.8 | 20.8 | 11.5 |
+| Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.9 | 68.5 | 110.5 |
+| VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.021% | 0.40% | 0.45% |
 
-Each cell is the worst value over the row's conditions at that corner. The same run caught the three planted faults: the open start-up pull-down failed the startup row, the ranges swapped at the top level failed the model row, and the Q2 emitter left off its strap failed LVS. signoff runs the model bench at tt alone, where the row holds; its slow and fast figures come from the same bench run by `make model-records` at those corners (doc/records/model_tc.md).
+Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
 
-The drawn core is 174.5 by 331.6 um, 57,871 um2 (core.area_um2 of signoff/core.toml), with zero DRC errors in the kit's decks and an LVS match in Magic and Netgen (252 devices and 8 ports). `make layout` draws it from layout/core.tcl.
+## Layout
 
-![The drawn core](doc/core_layout.png)
+`make layout` runs three Magic scripts into build/layout/. layout/core.tcl and layout/periphery.tcl draw the two cells, and layout/clovref.tcl reads their GDS back unchanged, places the periphery 4 um right of the core with its left-edge pins level with the core's right-edge pins, joins them on straight Metal4 runs, joins PG_OUT to PG and TAP to INN, and draws a VDD ring inside a VSS ring (2 um wide, Metal3 along x and Metal5 along y). Magic writes the macro's GDS and its LEF abstract, build/layout/clovref.lef.
 
-The long sweeps of `make records` are in doc/records/, each with its command, date and netlist (the same extracted core). Mismatch over 300 samples at tt and 30 at slow and fast reads 0.62%, 0.62% and 0.80% sigma over mean. The TC of 30 mismatch samples reads at worst 59.98 ppm/C at slow (29 of 30 samples; sample 30 stopped in ngspice) and 43.4 ppm/C at fast. The 1 C sweep reads 6.99, 21.14 and 11.76 ppm/C at worst at tt, slow and fast. At the six corner crossings every row is met, except that one loop_buffer run of the slow process at 3.6 V stopped in ngspice, and supply current, which the specification holds at tt only, reads up to 236.6 uA with the fast process hot at 3.0 V. The mismatch, TC-over-mismatch and 1 C records were run before the buffer's Miller capacitor grew from 5.4 to 6.5 pF (see the failure notes); they are operating points, which a capacitor does not move. The crossings were run after it.
+| Cell | Size | Area | DRC | LVS |
+|---|---|---|---|---|
+| core | 144.8 by 309.5 um | 44,821 um2 | no violation | 252 devices and 8 ports match |
+| periphery | 68.0 by 305.8 um | 20,791 um2 | no violation | 92 devices and 12 ports match |
+| clovref, the macro | 231.0 by 323.0 um | 74,622 um2 | no violation | 344 devices and 5 ports match |
 
-The model records use the model with parameters from block simulations at each corner: in 1 C steps its box TC reads 6.9, 21.0 and 11.5 ppm/C at worst at tt, slow and fast, and the largest 0.1 to 10 Hz noise of 10 seeds in the 2.0 V range is 464, 413 and 530 uV peak to peak.
+The areas are signoff's core.area_um2, periphery.area_um2 and clovref.area_um2, and the DRC runs the kit's decks (same CI run). signoff's LEF check found the abstract 231 by 323.04 um with 5 pins and no metal outside a PIN or OBS. The macro is over the plan's aim of 65,000 um2, because the filter's 20 pF and the buffer's 6.5 pF of MIM take about 17,800 um2 of the periphery even though they are drawn over its devices; it is on the pending list.
+
+The pins, measured from the macro's lower-left corner as in the LEF:
+
+| Pin | Metal | Edge | x (um) | y (um) |
+|---|---|---|---|---|
+| VDD | Metal4 | top | 78.8 to 80.8 | 322.04 to 323.04 |
+| VSS | Metal3 | bottom | 58.8 to 98.8 | 0 to 2.0 |
+| EN | Metal4 | right | 230.0 to 231.0 | 14.1 to 14.7 |
+| VREF | Metal4 | right | 230.0 to 231.0 | 50.1 to 50.7 |
+| RSEL | Metal4 | right | 230.0 to 231.0 | 246.85 to 247.45 |
+
+The VSS pin is part of the outer ring, which is VSS all round, and the VDD pin is a tab from the inner ring across the outer one. The picture shows the core on the left (the bipolar array at the bottom, the error amplifier above it) and the periphery on the right under its column of MIM capacitors.
+
+![The drawn macro](doc/macro_layout.png)
+
+The long sweeps of `make records` are in doc/records/, each with its command, date and netlist. They were run on 2026-12-25 on the earlier netlists: the first drawn core, before it was compacted, with the other blocks as schematics with wire loads and the buffer without its output clamp. They have not been rerun on the drawn periphery. Mismatch over 300 samples at tt and 30 at slow and fast reads 0.62%, 0.62% and 0.80% sigma over mean. The TC of 30 mismatch samples reads at worst 59.98 ppm/C at slow (29 of 30 samples; sample 30 stopped in ngspice) and 43.4 ppm/C at fast. The 1 C sweep reads 6.99, 21.14 and 11.76 ppm/C at worst at tt, slow and fast. At the six corner crossings every row is met, except that one loop_buffer run of the slow process at 3.6 V stopped in ngspice, and supply current, which the specification holds at tt only, reads up to 236.6 uA with the fast process hot at 3.0 V.
+
+The model records (also 2026-12-25) use the model with parameters from the earlier form of the model bench at each corner: in 1 C steps its box TC reads 6.9, 21.0 and 11.5 ppm/C at worst at tt, slow and fast, and the largest 0.1 to 10 Hz noise of 10 seeds in the 2.0 V range is 464, 413 and 530 uV peak to peak.
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics, curves and the use of the model, with the run behind each figure.
 

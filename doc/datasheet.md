@@ -2,7 +2,7 @@
 
 clovref is a buffered bandgap reference hard macro for IHP SG13G2. It gives VREF of 1.5 V or 2.0 V, chosen by RSEL, from one 3.0 to 3.6 V supply over -20 to 85 C, and drives 2 to 20 pF with no DC load. A PTAT core of npn13G2 arrays with a two-stage error amplifier makes VBG_RAW at the zero-TC point of the kit's bipolar (about 1.044 V at tt), an RC filter of 483 kOhm and 20 pF (16 kHz) removes most of the core's noise, and a two-stage buffer with a switched rhigh ladder scales the filtered VBG by 1.437 or 1.916. There is no trim.
 
-Unless a line says otherwise, every figure here comes from ngspice with the core (ptat_core and error_amp) as the netlist that Magic extracts from the drawn layout and the other blocks as xschem netlists of their schematics. "CI" names the clean-clone run of `.ci/run` given in the README's results section, whose corners are tt (3.3 V, 27 C), slow (ss MOS, worst-case passives and bipolar, 3.0 V, -20 C) and fast (ff MOS, best-case passives and bipolar, 3.6 V, 85 C). "Curves" names the runs of the `make plots` target on the same netlists (2026-12-25, at the commit before the CI run's, with the same circuit; its two tc runs were started by hand with the target's command lines), and "records" the pages in doc/records/. Figures marked model come from the real-number model.
+Unless a line says otherwise, every figure here comes from ngspice with both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as the netlists that Magic extracts from their layouts, joined by the top-level netlist without its routes. "CI" names the clean-clone run of `.ci/run` given in the README's results section, whose corners are tt (3.3 V, 27 C), slow (ss MOS, worst-case passives and bipolar, 3.0 V, -20 C) and fast (ff MOS, best-case passives and bipolar, 3.6 V, 85 C). "Curves" names the runs of the `make plots` target on the same netlists and commit (2026-12-26, run after the CI run on commit c50316b with the same circuit), and "records" the pages in doc/records/, which were run on 2026-12-25 on earlier netlists (the core before it was compacted, the other blocks as schematics and the buffer without its output clamp). Figures marked model come from the real-number model.
 
 ## Pins
 
@@ -16,11 +16,11 @@ Unless a line says otherwise, every figure here comes from ngspice with the core
 
 ## Operation
 
-After VDD is up and EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about a quarter of its nominal value, and the error amplifier then takes over. At tt, VBG_RAW passes 0.94 V 2.0 us after EN rises and is within 1% of its final value after 23.3 us, because the filter's charging current loads the core's output while VBG catches up (curves, function bench at tt). VBG follows through the filter, so VREF is within 1% of its final value 50.4 us after EN rises at tt, 75.8 us at slow and 30.8 us at fast (CI, startup row).
+After VDD is up and EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about a quarter of its nominal value, and the error amplifier then takes over. VBG follows VBG_RAW through the filter, so VREF is within 1% of its final value 50.4 us after EN rises at tt, 75.7 us at slow and 30.8 us at fast (CI, startup row).
 
-EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.3, 75.5 and 30.7 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.43, 0.70 and 6.2 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags to 1.894 V, and when VDD comes back it overshoots to 2.375 V for a moment before it settles (curves, restart bench at tt). A supply that can dip should therefore be filtered ahead of VDD.
+EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.24, 0.37 and 5.98 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags to 1.893 V at tt, and when VDD comes back it peaks at 2.086 V, 4.3% over, before it settles (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner.
 
-An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.78, 0.97 and 0.65 us at tt, slow and fast with 10 pF (CI, rsel_settling row). At tt it settles within 0.87 us with 2 pF and 1.15 us with 20 pF, and a rising step overshoots to 2.031 V with 10 pF and 2.180 V with 20 pF (curves, function bench with cload of 2, 10 and 20 pF).
+An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.73, 0.89 and 0.59 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 1.10% over 2.0 V with 20 pF at tt (2.022 V) and 1.31% at fast, and under 0.001% with 2 and 10 pF (CI, overshoot bench and rsel_overshoot row). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
 
 ## Electrical characteristics
 
@@ -29,26 +29,28 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF, 1.5 V range | RSEL low, 3.3 V, -20 to 85 C | 1.4936 | 1.5004 | 1.5094 | V | curves, tc bench at 3.3 V in 10 C steps |
-| VREF, 2.0 V range | RSEL high, 3.3 V, -20 to 85 C | 1.9913 | 2.0004 | 2.0124 | V | curves, tc bench at 3.3 V in 10 C steps |
-| VREF error after power-up | both ranges, against 1.5 or 2.0 V | | 0.025 | 0.43 | % | CI, function_typ and function_corners |
-| VREF spread over mismatch | 2.0 V range, sigma over mean | | 0.69 | | % | CI, mismatch row (30 samples) |
+| VREF, 2.0 V range | RSEL high, 3.3 V, -20 to 85 C | 1.9912 | 2.0004 | 2.0123 | V | curves, tc bench at 3.3 V in 10 C steps |
+| VREF error after power-up | both ranges, against 1.5 or 2.0 V | | 0.026 | 0.44 | % | CI, function_typ and function_corners |
+| VREF spread over mismatch | 2.0 V range, sigma over mean | | 0.63 | | % | CI, mismatch row (30 samples) |
 | Temperature coefficient, box | -20 to 85 C, 3.0 and 3.6 V, both ranges | | 7.0 | 21.1 | ppm/C | CI, tc row |
-| Temperature coefficient over mismatch | worst of 30 samples, 2.0 V range, 3.3 V | | 41.9 | | ppm/C | CI, tc_mismatch row |
-| Supply current | enabled, settled | | 179.5 | | uA | CI, supply_current row (tt only) |
-| Supply rejection at 10 kHz | 50 ohm source, 10 pF | 69.3 | 69.6 | | dB | CI, psrr row |
-| Supply rejection at 100 kHz | 50 ohm source, 10 pF | 61.3 | 65.3 | | dB | curves, psrr bench |
-| Supply rejection at 1 MHz | 50 ohm source, 10 pF | 37.7 | 39.1 | | dB | curves, psrr bench |
-| Noise density at 100 kHz | 2.0 V range, 10 pF | | 80.4 | 110.5 | nV/rtHz | CI, noise_100k row |
-| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 99.6 | 113.7 | uV rms | CI, noise_integrated row |
+| Temperature coefficient over mismatch | worst of 30 samples, 2.0 V range, 3.3 V | | 43.5 | | ppm/C | CI, tc_mismatch row |
+| Supply current | enabled, settled | 138.2 | 180.8 | 239.6 | uA | CI, function bench (the supply_current row judges tt only) |
+| Supply rejection at 10 kHz | 50 ohm source, 10 pF | 66.9 | 69.6 | | dB | CI, psrr row |
+| Supply rejection at 100 kHz | 50 ohm source, 10 pF | 63.6 | 64.1 | | dB | CI, psrr bench |
+| Supply rejection at 1 MHz | 50 ohm source, 10 pF | 39.5 | 40.8 | | dB | CI, psrr bench |
+| Noise density at 100 kHz | 2.0 V range, 10 pF | | 80.5 | 114.0 | nV/rtHz | CI, noise_100k row |
+| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 100.1 | 117.8 | uV rms | CI, noise_integrated row |
 | Noise, 0.1 to 10 Hz | 2.0 V range, largest of 10 seeds | | 464 | 530 | uV p-p | model record |
-| Start-up to 1% | from EN high | 30.8 | 50.4 | 75.8 | us | CI, startup row |
-| Restart to 1% | after EN low or a supply dip | 30.7 | 50.3 | 75.5 | us | CI, restart row |
-| RSEL settling to 0.1% | 10 pF | 0.65 | 0.78 | 0.97 | us | CI, rsel_settling row |
-| Error amplifier phase margin | 2 and 20 pF | 75.9 | 79.2 | | deg | CI, ea_stability row |
-| Buffer phase margin | 2 and 20 pF | 67.8 | 71.6 | | deg | CI, buffer_stability row |
+| Start-up to 1% | from EN high | 30.8 | 50.4 | 75.7 | us | CI, startup row |
+| Restart to 1% | after EN low or a supply dip | 30.8 | 50.4 | 75.6 | us | CI, restart row |
+| RSEL settling to 0.1% | 10 pF | 0.59 | 0.73 | 0.89 | us | CI, rsel_settling row |
+| Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 1.10 | 1.31 | % | CI, rsel_overshoot row |
+| Overshoot after a 5 us dip to 2.0 V | both ranges, 10 pF | | 4.29 | 4.29 | % | CI, dip_overshoot row |
+| Error amplifier phase margin | 2 and 20 pF | 76.3 | 81.8 | | deg | CI, ea_stability row |
+| Buffer phase margin | 2 and 20 pF | 67.7 | 71.6 | | deg | CI, buffer_stability row |
 | Load capacitance | | 2 | 10 | 20 | pF | |
 
-The specification holds supply current at tt only. The corner crossings of the records read up to 236.6 uA with the fast process hot at 3.0 V. VREF over mismatch at slow and fast is in the records too (0.62% and 0.80% sigma over mean).
+The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
 
 ## Curves
 
@@ -56,17 +58,17 @@ VREF against temperature at each corner, both ranges, 3.3 V and 10 pF.
 
 ![VREF against temperature](vref_temperature.png)
 
-VREF of the 30 mismatch samples at tt in the 2.0 V range. The envelope spans 1.9712 to 2.0289 V.
+VREF of the 30 mismatch samples at tt in the 2.0 V range. The envelope spans 1.9794 to 2.0377 V.
 
 ![VREF over mismatch](vref_mismatch.png)
 
-Noise density at VREF in the 2.0 V range with each block's share at tt, from the per-device contributions of the noise bench, and the total at each corner. The core dominates below 30 kHz, and above the filter's corner the ladder, buffer and core share the floor.
+Noise density at VREF in the 2.0 V range with the share of each drawn cell at tt, from the per-device contributions of the noise bench, and the total at each corner. The extracted periphery is one flat netlist, so its filter, buffer and ladder are shown together. In CI the core gives 82% of the noise power at 1 kHz and 35% at 100 kHz at tt, and 63% at 100 kHz at fast.
 
 ![Noise by block](noise_blocks.png)
 
 ![Noise at three corners](noise.png)
 
-Supply rejection from 100 Hz to 10 MHz at each corner and range. The least rejection is 21 to 23 dB near 4 MHz.
+Supply rejection from 100 Hz to 10 MHz at each corner and range. The least rejection is 22.5 to 24.0 dB near 4 MHz.
 
 ![Supply rejection](psrr.png)
 
@@ -80,7 +82,9 @@ RSEL steps at 2, 10 and 20 pF at tt.
 
 ![RSEL step](rsel_step.png)
 
-The drawn core is 174.5 by 331.6 um (57,871 um2) with zero DRC errors in the kit's decks and an LVS match (CI, signoff/core.toml).
+The macro is 231.0 by 323.0 um (74,622 um2) with no DRC violation in the kit's decks, an LVS match of its flat extraction against the top-level netlist, and a LEF abstract that signoff's LEF check accepts (CI, signoff/macro.toml). The core is 144.8 by 309.5 um (44,821 um2) and the periphery 68.0 by 305.8 um (20,791 um2), each with no DRC violation and an LVS match (CI, signoff/core.toml and signoff/periphery.toml). The README gives the pin positions.
+
+![The drawn macro](macro_layout.png)
 
 ![The drawn core](core_layout.png)
 

@@ -101,10 +101,15 @@ Each value is now written in parentheses.
 
 With 20 pF on VREF, a rising RSEL edge took VREF 8.7% over 2.0 V at tt (overshoot bench), and the design review read 11.2 to 21.0% over after the restart bench's supply dip.
 During the step the input pair switched fully and X, the gate of the output NMOS MN3, fell far below its working level, so MN3 was off while the output source charged the load, and X needed a fraction of a microsecond to come back once VREF reached its level. In the dip, VREF cannot be held at 2.0 V from a 2.0 V supply, so the loop drove X down in the same way.
-A source follower MC from VDD now holds X about 0.25 V under its working level, with its gate on a replica (MP4, MR2, MR1) of MN3's bias. With MR1 at 12 um the RSEL edge still read 2.05% at fast with 20 pF and the dip 5.3% at tt, so MR1 was narrowed to 6 um, which raises the clamp level. The overshoot bench then read at most 1.27% (fast, 20 pF) and the restart bench at most 3.92% after the dip (tt, 2.0 V range), with VREF moved by under 0.1 mV at 85 C against a clamp held off. PBIAS was seen to follow the supply edge within 50 mV, so no capacitor from PBIAS to VDD was added.
+A source follower MC from VDD now holds X about 0.25 V under its working level, with its gate on a replica (MP4, MR2, MR1) of MN3's bias. With MR1 at 12 um the RSEL edge still read 2.05% at fast with 20 pF and the dip 5.3% at tt, so MR1 was narrowed to 6 um, which raises the clamp level. With the periphery as schematics the overshoot bench then read at most 1.27% (fast, 20 pF) and the restart bench at most 3.92% after the dip (tt, 2.0 V range), with VREF moved by under 0.1 mV at 85 C against a clamp held off. Drawn and extracted, the periphery reads 1.31% and 4.29% in CI. PBIAS was seen to follow the supply edge within 50 mV, so no capacitor from PBIAS to VDD was added.
 
 ## The tc bench's power-up stopped on one trial of the compacted core
 
 One trial layout of the compacted core, clean in DRC and LVS, failed core_tc at tt and 3.0 V: the power-up of optran at 70 C stopped with "timestep too small" at Q3.
 A plain transient of the same power-up settled normally (VBG_RAW 1.0435 V), and the same point passed with 250 ns steps, so the circuit was not at fault. The 500 ns steps of the tc bench's optran are sensitive to small changes of the extracted capacitances, as in the two record runs above.
 Nothing was changed in the bench. The final layout passes all six core_tc runs, and the tc, core_tc and tc_mismatch runs of CI are where a recurrence would show.
+
+## Error amplifier phase margin scattered with the power-up step
+
+With 100 ns steps in the power-up that gives loop_ea its operating point, the margin read 77.97 to 81.17 deg at tt and 79.07 to 84.51 deg at slow over the two loads and ranges, although the error amplifier's loop does not see either. The operating point is the end of that power-up, which signoff notes converged only by the transient fallback, so a slowly settling node carried the step's history into the AC analysis.
+With 500 ns steps the same runs agree within 0.1 deg at each corner (81.75 to 81.80 deg at tt, 76.26 to 76.28 at fast), and the buffer loop's margins did not move by more than 0.01 deg. The noise bench showed a similar dependence on the power-up's accuracy (114.0 against 110.1 nV/rtHz at fast with trtol=50 in a trial), so its power-up is left as it was.
