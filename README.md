@@ -27,7 +27,7 @@ RSEL ─────────────────────────
 | core | circuits/core.spice, layout/core.tcl | ptat_core and error_amp, the first drawn cell, with the amplifier's output PG_OUT and the gates on PG as separate pins |
 | periphery | circuits/periphery.spice, layout/periphery.tcl | startup, noise_filter, buffer, range_ladder and enable, the second drawn cell, with the ladder's tap TAP and the buffer's input INN as separate pins |
 | clovref | circuits/clovref.spice, layout/clovref.tcl | the top level (ports VDD VSS EN RSEL VREF), which closes both loops of clovref_open, the two cells that the loop-gain benches probe; drawn as the two cells, their routes and a VDD and VSS ring, with a LEF abstract |
-| model | model/clovref.sv | real-number SystemVerilog model for Icarus Verilog, whose parameters the model bench fits to block simulations at each corner (see the datasheet) |
+| model | model/clovref.sv | real-number SystemVerilog model for Icarus Verilog, whose parameters the model bench fits to simulations of the two drawn cells at each corner (see the datasheet) |
 
 ## Results
 
