@@ -10,8 +10,9 @@ NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 .PHONY: all netlist layout extract test signoff check plots records model-records clean
 
 # FUNCTION BENCH AT TT
-# Prints VREF and the bench's figures in both ranges.
-all: netlist
+# Prints VREF and the bench's figures in both ranges, on the drawn cells as
+# extracted, so the layouts and the core's extraction are built first.
+all: netlist layout extract
 	signoff sim signoff/clovref.toml function --corner tt
 
 # WHAT CI RUNS

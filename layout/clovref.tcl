@@ -1,5 +1,4 @@
 namespace eval top {
-    variable grid 0.005
     variable gap 4.0                ;# core to periphery, holds the supply runs
     variable ring_width 2.0
     variable ring_space 1.2
@@ -9,15 +8,9 @@ namespace eval top {
 
 # DRAWING PROCEDURES
 
-proc top::snap {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc top::rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
+source [file join [file dirname [info script]] devices.tcl]
+namespace eval top {
+    namespace import ::dev::snap ::dev::rect
 }
 
 proc top::pin {net layer x1 y1 x2 y2} {
