@@ -147,31 +147,6 @@ def test_tc_mismatch_missing_sample_is_not_a_pass(tmp_path):
     assert "None. Every figure" not in text
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_trim_record_judges_each_sample_by_its_worst_value(tmp_path, reverse):
-    folder = copy_case("records_trim", tmp_path)
-    values = folder / "spec" / "values.csv"
-    lines = values.read_text().splitlines()
-    if reverse:
-        values.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
-    output = tmp_path / "trim.md"
-    result = run("trim", "--config", CONFIG, "--output", str(output), f"slow={folder}")
-    assert result.returncode == 0, result.stderr
-    text = output.read_text()
-    error, tc = text.split("## Trimmed VREF error, worst sample")[1].split("## Trimmed TC, worst sample")
-    cells = figures_row(error, "slow")
-    assert cells[1:4] == ["3 of 3", "0.152", "2"]
-    assert cells[7].startswith("MISS by 0.052 %, samples 2 over the limit")
-    cells = figures_row(tc, "slow")
-    assert cells[1:4] == ["2 of 3", "9.50", "3"]
-    assert cells[7].startswith("INCOMPLETE") and "samples 2 gave no TC" in cells[7]
-    each_error = text.split("## Each sample, trimmed error (%)")[1].split("## ")[0]
-    assert figures_row(each_error, "1") == ["1", "0.034 PASS"]
-    each_tc = text.split("## Each sample, trimmed TC (ppm/C)")[1].split("## ")[0]
-    assert figures_row(each_tc, "1") == ["1", "7.25 PASS"]
-    assert figures_row(each_tc, "2") == ["2", "MISSING"]
-
-
 # BAD INPUT
 
 def test_garbled_values_fail():

@@ -13,7 +13,7 @@ MODEL_CONFIG=signoff/clovref.toml
 MODEL_CORNERS=(tt slow fast)
 BENCHES=(function loop_ea loop_buffer psrr noise)
 STAGES=("$@")
-[ ${#STAGES[@]} -gt 0 ] || STAGES=(mismatch crossings tc_fine tc_mismatch trim model_tc model_noise)
+[ ${#STAGES[@]} -gt 0 ] || STAGES=(mismatch crossings tc_fine tc_mismatch model_tc model_noise)
 
 mkdir -p "$RECORDS" "$RUNS"
 failed=0
@@ -101,11 +101,6 @@ for stage in "${STAGES[@]}"; do
         simulate tc_mismatch_slow tc_samples --corner slow --samples "$CORNER_SAMPLES"
         simulate tc_mismatch_fast tc_samples --corner fast --samples "$CORNER_SAMPLES"
         summarise tc_mismatch "slow=$RUNS/tc_mismatch_slow" "fast=$RUNS/tc_mismatch_fast"
-        ;;
-    trim)
-        simulate trim_slow trim --corner slow --samples "$CORNER_SAMPLES"
-        simulate trim_fast trim --corner fast --samples "$CORNER_SAMPLES"
-        summarise trim "slow=$RUNS/trim_slow" "fast=$RUNS/trim_fast"
         ;;
     model_tc)
         model_parameters

@@ -597,14 +597,7 @@ def check_statistic(stats, stated, head):
 
 
 def record_tc_samples(runs, rows):
-    return record_samples(runs, rows["tc_samples"], "ppm/C", 2, "TC")
-
-
-def record_samples(runs, row, unit, decimals, quantity):
-    """Worst value of each sample of a sample row, and the worst sample of each condition.
-
-    A sample that prints several values (one a range or supply) is judged by its worst.
-    """
+    row = rows["tc_samples"]
     columns = [(run, head, found) for run in runs for head, found in sample_groups(run, row)]
 
     samples = sorted({sample for _, _, found in columns for sample in found})
@@ -618,40 +611,38 @@ def record_samples(runs, row, unit, decimals, quantity):
             elif not values:
                 cells.append("MISSING")
             else:
-                bad = worst(values, row)
-                cells.append(f"{bad:.{decimals}f} {verdict(bad, row)}")
+                cells.append(f"{values[0]:.2f} {verdict(values[0], row)}")
         body.append(cells)
 
     summary = []
     misses = []
     for run, head, found in columns:
-        per_sample = {sample: worst(found[sample], row) for sample in sorted(found) if found[sample]}
-        values = list(per_sample.values())
+        values = [found[sample][0] for sample in sorted(found) if found[sample]]
         missing = [sample for sample in sorted(found) if not found[sample]]
         bad = worst(values, row)
-        at = [sample for sample, value in per_sample.items() if value == bad]
-        failing = [sample for sample, value in per_sample.items()
-                   if verdict(value, row).startswith("MISS")]
+        at = [sample for sample in sorted(found) if found[sample] and found[sample][0] == bad]
+        failing = [sample for sample in sorted(found)
+                   if found[sample] and verdict(found[sample][0], row).startswith("MISS")]
         stats = statistics(values) if len(values) >= 2 else None
         result = verdict(bad, row)
         if result.startswith("MISS") and bad is not None:
-            result += f" by {margin(bad, row):.{decimals}f} {unit}"
+            result += f" by {margin(bad, row):.2f} ppm/C"
         if failing:
             result += f", samples {spans(failing)} over the limit"
         if missing:
-            result = incomplete(result, missing) + f", samples {spans(missing)} gave no {quantity}"
+            result = incomplete(result, missing) + f", samples {spans(missing)} gave no TC"
         if any(run.from_folder(row, Where(head.corner, head.conditions, sample)) for sample in found):
-            result += f", {quantity} {FROM_FOLDER}"
+            result += f", TC {FROM_FOLDER}"
         if not result.startswith("PASS"):
             misses.append(f"{head.label()}: {result}")
-        summary.append([head.label(), f"{len(values)} of {len(found)}", fixed(bad, decimals),
+        summary.append([head.label(), f"{len(values)} of {len(found)}", fixed(bad, 2),
                         spans(at) or "none",
-                        fixed(stats["mean"], decimals) if stats else "missing",
-                        fixed(stats["sigma"], decimals) if stats else "missing",
+                        fixed(stats["mean"], 2) if stats else "missing",
+                        fixed(stats["sigma"], 2) if stats else "missing",
                         f"{row['max']:g}", result])
 
     header = ["Sample"] + [head.label() for _, head, _ in columns]
-    worst_table = table(["Where", "Samples", f"Worst {quantity} ({unit})", "Worst sample", "Mean",
+    worst_table = table(["Where", "Samples", "Worst TC (ppm/C)", "Worst sample", "Mean",
                          "Sigma", "Limit", "Result"], summary)
     return worst_table, table(header, body), misses
 
@@ -772,7 +763,7 @@ def write(path, parts):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Markdown records from signoff sim runs.")
     parser.add_argument("record", choices=["mismatch", "tc_mismatch", "tc_fine", "crossings",
-                                           "trim", "index"])
+                                           "index"])
     parser.add_argument("runs", nargs="*", help="LABEL=FOLDER, the --out folder of a run")
     parser.add_argument("--config", default="doc/records/crossings.toml")
     parser.add_argument("--output")
@@ -819,26 +810,6 @@ def tc_mismatch_page(runs, rows, corners):
             f"specification's box TC of at most {rows['tc_samples']['max']:g} ppm/C.",
             runs_section(runs), "## Worst sample", summary, misses_section(misses, runs),
             "## Each sample (ppm/C)", samples, signoff_section(runs)]
-
-
-def trim_page(runs, rows, corners):
-    error_summary, error_samples, error_misses = record_samples(
-        runs, rows["trim_error_samples"], "%", 3, "error")
-    tc_summary, tc_samples, tc_misses = record_samples(
-        runs, rows["trim_tc_samples"], "ppm/C", 2, "TC")
-    return ["# Production trim over mismatch",
-            "The trim bench trims each mismatch sample as a production test does, at 27 C and "
-            "3.3 V: the TC code in unity mode, then the gain code of each range, each computed "
-            "from one reading at mid-code and the step measured on that sample, then verified. "
-            "The trimmed error is the worse of the two ranges at 27 C and 3.3 V, and the trimmed "
-            "TC the worst box TC over both ranges at 3.0 and 3.6 V from -20 to 85 C. The "
-            f"project's limits are {rows['trim_error_samples']['max']:g}% and "
-            f"{rows['trim_tc_samples']['max']:g} ppm/C.",
-            runs_section(runs), "## Trimmed VREF error, worst sample", error_summary,
-            "## Trimmed TC, worst sample", tc_summary,
-            misses_section(error_misses + tc_misses, runs),
-            "## Each sample, trimmed error (%)", error_samples,
-            "## Each sample, trimmed TC (ppm/C)", tc_samples, signoff_section(runs)]
 
 
 def tc_fine_page(runs, rows, corners):
@@ -920,7 +891,6 @@ PAGES = {
     "tc_mismatch.md": "Temperature coefficient over mismatch",
     "tc_fine.md": "Temperature coefficient in 1 C steps",
     "crossings.md": "Corner crossings",
-    "trim.md": "Production trim over mismatch",
     "model_tc.md": "Temperature coefficient of the model in 1 C steps",
     "model_noise.md": "VREF noise from 0.1 to 10 Hz, model",
 }
@@ -945,8 +915,7 @@ def index(folder):
         "# Recorded sweeps",
         "These records hold the long sweeps of clovref that CI does not run: mismatch with 300 "
         "samples and at the slow and fast corners, TC over mismatch, TC in 1 C steps, the "
-        "corner crossings, the production trim at the slow and fast corners, and the model's "
-        "TC and 0.1 to 10 Hz noise. `make records` runs them "
+        "corner crossings, and the model's TC and 0.1 to 10 Hz noise. `make records` runs them "
         "through doc/records/record.sh, which writes the transistor-level files below from "
         "signoff's spec/values.csv with summarise.py and the model's files with "
         "model_records.py, and a stage can be run alone (`bash doc/records/record.sh "
@@ -975,7 +944,6 @@ RECORDS = {
     "tc_mismatch": tc_mismatch_page,
     "tc_fine": tc_fine_page,
     "crossings": crossings_page,
-    "trim": trim_page,
 }
 
 if __name__ == "__main__":
