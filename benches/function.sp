@@ -2,7 +2,6 @@ clovref function: power-up, range change, power-down and restart
 
 .param vdd=3.3 rsel=0 cload=10p
 .include ../circuits/clovref.spice
-.include untrimmed.spice
 .option method=gear reltol=1e-4
 
 * SUPPLY AND CONTROLS
@@ -13,7 +12,7 @@ ren en_drive en 1k
 vrsel rsel_drive 0 pwl(0 {rsel*vdd} 200u {rsel*vdd} 200.01u {(1-rsel)*vdd} 230u {(1-rsel)*vdd} 230.01u {rsel*vdd})
 rrsel rsel_drive rsel 1k
 
-xdut vdd 0 en rsel vref unity tc0 tc1 tc2 tc3 tc4 tc5 lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 clovref
+xdut vdd 0 en rsel vref clovref
 cload vref 0 {cload}
 
 .control

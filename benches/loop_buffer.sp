@@ -2,7 +2,6 @@ clovref buffer loop gain, opened at INN by Tian's method
 
 .param vdd=3.3 rsel=0 cload=10p en=1
 .include ../circuits/clovref.spice
-.include untrimmed.spice
 .include tian_probe.spice
 .option method=gear reltol=1e-4
 
@@ -14,7 +13,7 @@ rrsel rsel_drive rsel 1k
 
 * clovref with the buffer loop opened between the ladder's selected tap and
 * the buffer's inverting input, and the core loop closed.
-xdut vdd 0 en rsel vref pg pg tap inn unity tc0 tc1 tc2 tc3 tc4 tc5 lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 clovref_open
+xdut vdd 0 en rsel vref pg pg tap inn clovref_open
 xtian tap inn tian_probe
 cload vref 0 {cload}
 

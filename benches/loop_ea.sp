@@ -2,7 +2,6 @@ clovref error amplifier loop gain, opened at PG by Tian's method
 
 .param vdd=3.3 rsel=0 cload=10p en=1
 .include ../circuits/clovref.spice
-.include untrimmed.spice
 .include tian_probe.spice
 .option method=gear reltol=1e-4
 
@@ -15,7 +14,7 @@ rrsel rsel_drive rsel 1k
 * clovref with the core loop opened between the error amplifier's output
 * (pg_out) and every gate on PG (mirror, amplifier bias, start-up), and the
 * buffer loop closed.
-xdut vdd 0 en rsel vref pg_out pg inn inn unity tc0 tc1 tc2 tc3 tc4 tc5 lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 clovref_open
+xdut vdd 0 en rsel vref pg_out pg inn inn clovref_open
 xtian pg_out pg tian_probe
 cload vref 0 {cload}
 

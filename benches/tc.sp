@@ -5,7 +5,6 @@ clovref temperature coefficient, box method
 .param vdd=3.3 rsel=0 en=1 tstep=10
 .csparam tc_step={tstep}
 .include ../circuits/clovref.spice
-.include untrimmed.spice
 * trtol=50 only loosens the power-up path of each point's optran. VREF and
 * VBG at its end matched the default's to 0.1 uV at slow, in 37% less time.
 .option method=gear reltol=1e-4 trtol=50
@@ -18,7 +17,7 @@ rrsel rsel_drive rsel 1k
 
 * The core is loaded as in use: start-up on PG, the filter and buffer on
 * VBG_RAW and IBIAS, and the ladder closing the buffer loop.
-xdut vdd 0 en rsel vref unity tc0 tc1 tc2 tc3 tc4 tc5 lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 clovref
+xdut vdd 0 en rsel vref clovref
 cload vref 0 10p
 
 .control

@@ -7,7 +7,6 @@
 * pins, joined at the top level, so that a loop-gain bench can open the core
 * loop between them.
 .subckt core VDD VSS PDN PDN_B PG_OUT PG VBG_RAW IBIAS
-+ TRIM_TC0 TRIM_TC1 TRIM_TC2 TRIM_TC3 TRIM_TC4 TRIM_TC5
 xptat VDD VSS PG VA VB VBG_RAW IBIAS NBIAS PDN PDN_B ptat_core
 xamp VDD VSS VA VB PG_OUT PG NBIAS PDN PDN_B error_amp
 .ends core

@@ -9,9 +9,7 @@
 * The ladder's selected tap TAP and the buffer's inverting input INN are two
 * pins, joined at the top level, so that a loop-gain bench can open the
 * buffer loop between them.
-.subckt periphery VDD VSS EN RSEL VREF PG VBG_RAW IBIAS PDN PDN_B TAP INN UNITY
-+ TRIM_LO0 TRIM_LO1 TRIM_LO2 TRIM_LO3 TRIM_LO4
-+ TRIM_HI0 TRIM_HI1 TRIM_HI2 TRIM_HI3 TRIM_HI4
+.subckt periphery VDD VSS EN RSEL VREF PG VBG_RAW IBIAS PDN PDN_B TAP INN
 xenable VDD VSS EN PDN PDN_B enable
 xstartup VDD VSS PG PDN PDN_B startup
 xfilter VBG_RAW VBG VSS PDN noise_filter

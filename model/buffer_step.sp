@@ -12,7 +12,7 @@ ren en_drive en 1k
 vrsel rsel_drive 0 pwl(0 0 {rsel_rise} 0 {rsel_rise + 10n} {vdd} {rsel_fall} {vdd} {rsel_fall + 10n} 0)
 rrsel rsel_drive rsel 1k
 
-xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn unity lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 periphery
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
 cload vref 0 10p
 
 .control

@@ -13,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-UNTRIMMED = ROOT / "benches" / "untrimmed.spice"
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError, read_wrdata, settle_time, window_mean  # noqa: E402
@@ -279,8 +278,6 @@ def function_deck(directory, rsel, includes, source=ROOT / "benches" / "function
     for line in circuit:
         if line.startswith(".include ") and line.endswith("clovref.spice"):
             out += [f".include {path}" for path in includes]
-        elif line == ".include untrimmed.spice":
-            out.append(f".include {UNTRIMMED}")
         elif line.startswith(".param vdd="):
             match = re.fullmatch(r"\.param vdd=\S+ rsel=\S+ (cload=\S+)", line)
             if not match:
@@ -291,10 +288,10 @@ def function_deck(directory, rsel, includes, source=ROOT / "benches" / "function
     transients = [line for line in control if line.startswith("tran ")]
     if len(transients) != 1 or not re.fullmatch(r"tran \S+ \S+( uic)?", transients[0]):
         raise ModelError(f"{source}: expected one tran line, found {transients}")
-    if sum(1 for line in out if line.startswith(".include")) != len(includes) + 1 or not any(
+    if sum(1 for line in out if line.startswith(".include")) != len(includes) or not any(
             line.startswith(".param rsel=") for line in out):
         raise ModelError(f"{source}: no .include of clovref.spice or no .param line")
-    if not any(re.fullmatch(r"xdut \S+ \S+ \S+ \S+ vref( \S+){17} clovref", line) for line in out):
+    if not any(re.fullmatch(r"xdut \S+ \S+ \S+ \S+ vref clovref", line) for line in out):
         raise ModelError(f"{source}: no xdut instance of clovref driving vref")
     out += [".control", "set wr_singlescale", "set wr_vecnames", "save v(vref)", transients[0],
             "let vref = v(vref)", f"wrdata function_{rsel}.dat vref", ".endc", ".end"]
@@ -600,8 +597,8 @@ def main(argv=None):
 
         spiceinit(directory)
         top = top_level(directory, ROOT / "circuits" / "clovref.spice")
-        cells = [header, netlist, UNTRIMMED]
-        whole = [header, netlist, top, UNTRIMMED]
+        cells = [header, netlist]
+        whole = [header, netlist, top]
         low, high = supply_span(ROOT / "signoff" / "clovref.limits.toml")
         grid = temperature_grid()
         off_grid = off_grid_temperatures(grid)
@@ -613,7 +610,7 @@ def main(argv=None):
 
         # core, whole circuit at the agreement points and through the function schedule
         decks = [make_deck(directory, "core_dc", read("core_dc.sp"), common, cells)]
-        decks += [function_deck(directory, rsel, [header, netlist, top]) for rsel in (0, 1)]
+        decks += [function_deck(directory, rsel, whole) for rsel in (0, 1)]
         decks.append(make_deck(directory, "core_start", read("core_start.sp"), common, cells))
         for supply in (low, high):
             tag = supply_tag(supply)

@@ -12,9 +12,9 @@ rrsel rsel_drive rsel 1k
 * The two drawn cells joined as in clovref_open, both loops closed. The
 * buffer's bias current is read in a zero source on IBIAS, because the
 * periphery's nets are not reachable once it is extracted.
-xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias_core tc0 tc1 tc2 tc3 tc4 tc5 core
+xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias_core core
 vibias ibias_core ibias 0
-xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn unity lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 periphery
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
 cload vref 0 10p
 
 .control

@@ -13,8 +13,8 @@ rrsel rsel_drive rsel 1k
 
 * The core loaded by the periphery as in use. Only port voltages are saved,
 * and VBG is computed from VBG_RAW with the filter's time constant.
-xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias tc0 tc1 tc2 tc3 tc4 tc5 core
-xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn unity lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 periphery
+xcore vdd 0 pdn pdn_b pg pg vbg_raw ibias core
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
 cload vref 0 10p
 
 .control

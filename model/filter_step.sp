@@ -13,7 +13,7 @@ ren en_drive en 1k
 vrsel rsel_drive 0 dc 0
 rrsel rsel_drive rsel 1k
 
-xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn unity lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 periphery
+xperiphery vdd 0 en rsel vref pg vbg_raw ibias pdn pdn_b inn inn periphery
 cload vref 0 10p
 
 .control

@@ -362,7 +362,6 @@ def test_function_deck_is_the_function_bench_with_vref_alone(tmp_path):
     assert [line for line in bench if line.startswith("tran ")][0] in deck.splitlines()
     assert [line for line in bench if line.startswith("vrsel ")][0] in deck.splitlines()
     assert "save v(vref)\n" in deck and "wrdata function_1.dat vref\n" in deck
-    assert f".include {characterise.UNTRIMMED}\n" in deck
     # no probe inside a cell, since the extracted periphery renames its nets
     assert "xblocks" not in deck
     assert "clovref.spice" not in deck.replace("clovref_top.spice", "")
@@ -372,7 +371,7 @@ def test_function_deck_is_the_function_bench_with_vref_alone(tmp_path):
     (lambda text: text.replace(".control", "* control"), "no .control"),
     (lambda text: text.replace("tran 20n 450u uic", "tran 20n 450u uic\ntran 20n 10u"), "one tran line"),
     (lambda text: text.replace("cload=10p", "cload=10p tstep=1"), "unexpected parameter line"),
-    (lambda text: text.replace("xdut vdd 0 en rsel vref unity", "xdut vdd 0 en rsel out unity"),
+    (lambda text: text.replace("xdut vdd 0 en rsel vref clovref", "xdut vdd 0 en rsel out clovref"),
      "no xdut"),
 ])
 def test_function_deck_refuses_another_shape(tmp_path, change, message):
