@@ -95,6 +95,29 @@ proc top::ring {x1 y1 x2 y2 width} {
     }
 }
 
+# Substrate ring: p+ tap under the outer ring, joined to it through the stack
+# that reaches its own metal on each side (Metal3 along x, Metal5 along y)
+proc top::substrate_ring {x1 y1 x2 y2 width} {
+    set inset 0.5
+    foreach {a1 b1 a2 b2 top} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] 3 \
+            $x1 [expr {$y2 - $width}] $x2 $y2 3 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 5 \
+            [expr {$x2 - $width}] $y1 $x2 $y2 5] {
+        set c1 [expr {$a1 + $inset}]
+        set d1 [expr {$b1 + $inset}]
+        set c2 [expr {$a2 - $inset}]
+        set d2 [expr {$b2 - $inset}]
+        rect psd $c1 $d1 $c2 $d2
+        rect psc [expr {$c1 + 0.15}] [expr {$d1 + 0.15}] [expr {$c2 - 0.15}] [expr {$d2 - 0.15}]
+        rect metal1 $c1 $d1 $c2 $d2
+        for {set level 2} {$level <= $top} {incr level} {
+            rect metal$level $c1 $d1 $c2 $d2
+            vias via[expr {$level - 1}] $c1 $d1 $c2 $d2
+        }
+    }
+}
+
 # MACRO
 proc top::draw {} {
     variable gap
@@ -173,6 +196,7 @@ proc top::draw {} {
     set ox2 [expr {$x2 + $step}]
     set oy2 [expr {$y2 + $step}]
     ring $ox1 $oy1 $ox2 $oy2 $ring_width
+    substrate_ring $ox1 $oy1 $ox2 $oy2 $ring_width
 
     # Supply stubs on Metal4: VDD up onto the inner ring, VSS down over it
     # onto the outer ring
@@ -204,6 +228,20 @@ proc top::draw {} {
     select top cell
 }
 
+# Every routing layer from Metal1 to TopMetal2 is blocked over the whole
+# macro, so that a chip router keeps off VBG and the bipolar array. Magic's
+# -hide alone blocks only the span of each layer's own shapes, so the
+# blockage layers are painted over the whole cell after the GDS is written,
+# and reach the LEF alone. Metal under a blockage stays metal.
+proc top::block_routing {} {
+    load clovref
+    select top cell
+    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        tech unlock $layer
+        paint $layer
+    }
+}
+
 # BUILD
 # The two cells are read back unchanged from their own GDS, which carry the
 # EXTBlock and nSD shapes that Magic does not write.
@@ -216,5 +254,6 @@ gds read periphery.gds
 top::draw
 load clovref
 gds write clovref.gds
-lef write clovref
+top::block_routing
+lef write clovref -hide
 quit -noprompt
