@@ -95,15 +95,16 @@ proc top::ring {x1 y1 x2 y2 width} {
     }
 }
 
-# Substrate ring: p+ tap under the outer ring, joined to it through the stack
-# that reaches its own metal on each side (Metal3 along x, Metal5 along y)
+# Substrate ring: p+ tap under the outer ring with Metal1 all round, joined
+# to the ring's Metal3 along the top and bottom. The sides stay on Metal1,
+# because the pins leave on Metal4 across them.
 proc top::substrate_ring {x1 y1 x2 y2 width} {
     set inset 0.5
-    foreach {a1 b1 a2 b2 top} [list \
-            $x1 $y1 $x2 [expr {$y1 + $width}] 3 \
-            $x1 [expr {$y2 - $width}] $x2 $y2 3 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 5 \
-            [expr {$x2 - $width}] $y1 $x2 $y2 5] {
+    foreach {a1 b1 a2 b2 joined} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] 1 \
+            $x1 [expr {$y2 - $width}] $x2 $y2 1 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 0 \
+            [expr {$x2 - $width}] $y1 $x2 $y2 0] {
         set c1 [expr {$a1 + $inset}]
         set d1 [expr {$b1 + $inset}]
         set c2 [expr {$a2 - $inset}]
@@ -111,9 +112,10 @@ proc top::substrate_ring {x1 y1 x2 y2 width} {
         rect psd $c1 $d1 $c2 $d2
         rect psc [expr {$c1 + 0.15}] [expr {$d1 + 0.15}] [expr {$c2 - 0.15}] [expr {$d2 - 0.15}]
         rect metal1 $c1 $d1 $c2 $d2
-        for {set level 2} {$level <= $top} {incr level} {
-            rect metal$level $c1 $d1 $c2 $d2
-            vias via[expr {$level - 1}] $c1 $d1 $c2 $d2
+        if {$joined} {
+            rect metal2 $c1 $d1 $c2 $d2
+            vias via1 $c1 $d1 $c2 $d2
+            vias via2 $c1 $d1 $c2 $d2
         }
     }
 }
