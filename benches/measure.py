@@ -36,7 +36,9 @@ RESTART_EVENTS = (
     (1495.1e-6, (1660e-6, 1670e-6)),    # VDD down to 2.0 V for 5 us
 )
 RESTART_SETTLED = (140e-6, 150e-6)
-DIP_END = RESTART_EVENTS[-1][0]
+# The overshoot after the dip is read from the start of the supply's 100 ns
+# rise, since with a light load VREF peaks while VDD is still rising.
+DIP_RISE = RESTART_EVENTS[-1][0] - 100e-9
 
 # OVERSHOOT BENCH SCHEDULE (s): RSEL rises into the 2.0 V range
 OVERSHOOT_EDGE = 150e-6
@@ -422,7 +424,7 @@ def measure_restart(directory, rsel):
 
     final = window_mean(t, vref, *RESTART_EVENTS[-1][1])
     if near_target(final, target):
-        figures.append(("dip_overshoot_pct", overshoot_pct(t, vref, DIP_END, final)))
+        figures.append(("dip_overshoot_pct", overshoot_pct(t, vref, DIP_RISE, final)))
     else:
         notes.append(f"dip_overshoot_pct left out: VREF settles at {final:.6g} V after the dip")
     return figures, notes

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any circuit existed (R1 to R12), and the
 first whole circuit was reviewed again on its schematics (R13 to R18), and
-the drawn core with the model a third time (R19 to R23). The reviewers had no
+the drawn core with the model a third time (R19 to R24), and the drawn macro
+with the plan of the trim a fourth time (R25 to R32). The reviewers had no
 part in the design. The first round worked each case by hand
 from the kit's model cards, the second ran single benches and a few extra
 sweeps. The table below keeps every finding, what the circuit now does about
@@ -237,3 +238,83 @@ it, and the bench or row that covers it. No limit was eased.
        list.
      - the records; pending rows records-tc-mismatch-slow-sample-30 and
        records-crossing-slow-cold-3v6-loop-buffer.
+   * - R24
+     - The untrimmed TC over mismatch passes 60 ppm/C on some parts at slow
+       (one of 16 samples of another seed at 61.2 ppm/C on the netlists of
+       the first drawn core).
+     - moderate, a yield loss at the slow corner
+     - The trim at one temperature, which moves VBG's value and slope
+       together. Not built yet. The same 16 samples on both extracted cells
+       read 7.2 to 46.7 ppm/C.
+     - trim_tc row and the trim records, once the trim is built.
+   * - R25
+     - A trim of the core's PTAT term alone cannot give both the trimmed
+       accuracy and the trimmed TC, because the ladder and buffer add a gain
+       error of about 0.3% sigma in each range that does not scale with
+       temperature.
+     - serious
+     - Two trims, each measured at 27 C: a TC trim at VBG made in a unity
+       mode, and a gain trim in each range. Not built yet.
+     - trim_accuracy and trim_tc rows over 30 samples, once built.
+   * - R26
+     - A trim switch in series with R or kR puts its on-resistance, which
+       moves by about 100 Ohm over temperature, in the core current.
+     - serious
+     - No trim switch in a DC path: the TC trim takes VBG_RAW from a tap of
+       the kR string through a switch tree into the filter, and the gain
+       trim does the same at INN. Not built yet.
+     - trim_tc row and the code sweep's step and reversal figures, once
+       built.
+   * - R27
+     - A trim search of one power-up a state would add 30 to 35 minutes to
+       CI.
+     - serious against the CI budget
+     - Each code computed from one reading at mid-code and the step measured
+       on the sample, one power-up transient a temperature, and the trim
+       fault aimed at a short code-sweep bench. Not built yet.
+     - CI time, once the trim bench exists.
+   * - R28
+     - The LEF left the upper metals open over the macro, so a chip router
+       could run a 3.3 V net over the bipolar array or the filter's plates
+       on VBG.
+     - moderate
+     - layout/clovref.tcl paints the blockage layers of Metal1 to TopMetal2
+       over the whole macro after the GDS is written, and writes the LEF with
+       -hide. The abstract has one blockage a layer over the whole macro on
+       Metal1, Metal2, Metal5 and TopMetal2, and on Metal3, Metal4 and
+       TopMetal1 everything but the pins and their clearance.
+     - signoff's LEF check (every shape under a PIN or OBS) in
+       signoff/macro.toml.
+   * - R29
+     - The supply row leaves 19 uA for a curvature correction.
+     - moderate
+     - The curvature correction is budgeted at 10 uA or less from nodes the
+       core already has. Not built yet.
+     - supply_current row.
+   * - R30
+     - The macro had no substrate ring at its edge.
+     - moderate for a reference beside switching logic
+     - A p+ ring tied to VSS runs under the outer (VSS) ring. It carries
+       Metal1 all round and joins the ring's Metal3 along the top and bottom.
+       The sides stay on Metal1, because the pins leave on Metal4 across
+       them and a first draw with the whole stack there shorted EN, RSEL and
+       VREF to VSS in LVS.
+     - DRC and LVS of signoff/macro.toml.
+   * - R31
+     - The records were made on earlier netlists.
+     - moderate as a claim
+     - Every record is rerun once the circuit stops changing, after the
+       trim and the curvature correction. Not rerun yet.
+     - the records, with their netlists named.
+   * - R32
+     - A supply dip with a light load overshoots past the 5% aim.
+     - moderate
+     - The restart bench had hidden the case. Its dip overshoot was read
+       from the end of the supply's 100 ns rise, and with 2 pF VREF peaks
+       about 40 ns into the rise. Read from the start of the rise, the
+       bench gives 5.79% at tt and 5.52% at slow with 2 pF in the 2.0 V
+       range, as the review found. The node that drives the peak was not
+       traced, and the buffer change (the clamp or the output stage holding
+       VREF, PBIAS held to VDD across the edge) is not built.
+     - dip_overshoot row at 10 and 20 pF; dip_overshoot_light row at 2 pF,
+       on the pending list.

@@ -690,6 +690,12 @@ def test_dip_overshoot_known_peak(tmp_path):
     assert result.returncode == 0, result.stderr
     assert values(figures, "dip_overshoot_pct") == pytest.approx([3.0], abs=0.01)
 
+    # a peak while VDD is still rising is the dip's too
+    bump = 0.116 * np.exp(-((t - 1495.05e-6) / 20e-9) ** 2)
+    write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v + bump)])
+    result, figures = run("restart", tmp_path, rsel=1)
+    assert values(figures, "dip_overshoot_pct") == pytest.approx([5.8], abs=0.01)
+
     # a bump before the dip is not the dip's
     bump = 0.06 * np.exp(-((t - 1400e-6) / 2e-6) ** 2)
     write_wrdata(tmp_path / "restart.dat", "time", t, [("vref", v + bump)])

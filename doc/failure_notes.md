@@ -113,3 +113,9 @@ Nothing was changed in the bench. The final layout passes all six core_tc runs, 
 
 With 100 ns steps in the power-up that gives loop_ea its operating point, the margin read 77.97 to 81.17 deg at tt and 79.07 to 84.51 deg at slow over the two loads and ranges, although the error amplifier's loop does not see either. The operating point is the end of that power-up, which signoff notes converged only by the transient fallback, so a slowly settling node carried the step's history into the AC analysis.
 With 500 ns steps the same runs agree within 0.1 deg at each corner (81.75 to 81.80 deg at tt, 76.26 to 76.28 at fast), and the buffer loop's margins did not move by more than 0.01 deg. The noise bench showed a similar dependence on the power-up's accuracy (114.0 against 110.1 nV/rtHz at fast with trtol=50 in a trial), so its power-up is left as it was.
+
+## The restart bench missed the dip overshoot with a light load
+
+With 2 pF on VREF the restart bench read 3.50% over after its supply dip at tt, while an overshoot bench with the same dip read 5.79%.
+measure.py read the peak from the end of the supply's 100 ns rise, and with a light load VREF peaks about 40 ns into the rise, while VDD is still coming back (1495.04 us in a 1495.0 to 1495.1 us rise). With 10 and 20 pF the peak comes after the rise, which is why the two benches agreed there.
+The overshoot is now read from the start of the rise, with a test whose peak lies inside the rise. The bench then reads 5.79% at tt, 5.52% at slow and 3.62% at fast with 2 pF in the 2.0 V range, against 4.29% at worst with 10 pF, unchanged. The light load is a row of its own, dip_overshoot_light, on the pending list until the buffer holds it.
