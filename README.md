@@ -60,7 +60,7 @@ Each cell is the worst value over the row's conditions at that corner. The overs
 
 ## Layout
 
-`make layout` runs three Magic scripts into build/layout/. layout/core.tcl and layout/periphery.tcl draw the two cells, and layout/clovref.tcl reads their GDS back unchanged, places the periphery 4 um right of the core with its left-edge pins level with the core's right-edge pins, joins them on straight Metal4 runs, joins PG_OUT to PG and TAP to INN, and draws a VDD ring inside a VSS ring (2 um wide, Metal3 along x and Metal5 along y). Magic writes the macro's GDS and its LEF abstract, build/layout/clovref.lef.
+`make layout` runs three Magic scripts into build/layout/. layout/core.tcl and layout/periphery.tcl draw the two cells, and layout/clovref.tcl reads their GDS back unchanged, places the periphery 4 um right of the core with its left-edge pins level with the core's right-edge pins, joins them on straight Metal4 runs, joins PG_OUT to PG and TAP to INN, and draws a VDD ring inside a VSS ring (2 um wide, Metal3 along x and Metal5 along y). A p+ substrate tap runs under the whole VSS ring, on Metal1 all round and joined to the ring's Metal3 along the top and bottom. Magic writes the macro's GDS and its LEF abstract, build/layout/clovref.lef, in which the blockages cover the whole macro on every routing layer from Metal1 to TopMetal2 and leave only the pins open, so that a chip router keeps off VBG and the bipolar array. The three scripts draw their devices with the procedures of layout/devices.tcl.
 
 | Cell | Size | Area | DRC | LVS |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ Rows not met, records that stopped, and parts not built yet are listed in signof
 ## Use
 
 ```
-make          # netlists the schematics and runs the function bench at tt, both ranges
+make          # netlists the schematics, draws and extracts the cells, and runs the function bench at tt, both ranges
 make check    # what CI runs: netlists, the drawn cells, the macro and its LEF, the core's extraction, the tests, then signoff run on all four configurations
 make records  # the long sweeps outside CI, written under doc/records/ (about 2 h on 8 cores)
 make model-records  # only the two records that use the model (about 15 min)
