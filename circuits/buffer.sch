@@ -95,9 +95,9 @@ C {lab_pin.sym} 480 500 0 0 {name=l54 lab=PDN}
 C {lab_pin.sym} 520 530 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 520 500 0 1 {name=l56 lab=VSS}
 T {OUTPUT CLAMP} 1500 -420 0 0 0.4 0.4 {}
-T {MC holds X about 0.25 V under its working level while VREF slews up or VDD dips, so MN3 recovers at once} 1500 -380 0 0 0.2 0.2 {}
-T {MR1 is MN3 at 1/12 of its current density, MR2 the follower MC at its own, both from 1.25 uA of MP4} 1500 -350 0 0 0.2 0.2 {}
-T {off in regulation: VREF moves under 0.1 mV at 85 C against a 4x wider MR1} 1500 -320 0 0 0.2 0.2 {}
+T {MC holds X a little under its working level while VREF slews up or VDD dips, so MN3 recovers at once} 1500 -380 0 0 0.2 0.2 {}
+T {MR1 is a long replica of MN3, MR2 the follower MC at its own density, both from 1.25 uA of MP4} 1500 -350 0 0 0.2 0.2 {}
+T {MR1 7u long sets the clamp level: at 4u, VREF peaked 5.8% over after a supply dip with 2 pF (tt); at 7u VREF moves 0.7 mV at fast, 85 C} 1500 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MP4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1480 -200 0 0 {name=l102 lab=PBIAS}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1520 70 0 1 {name=l105 lab=VCL}
 C {lab_pin.sym} 1480 100 0 0 {name=l106 lab=VCL}
 C {lab_pin.sym} 1520 130 0 1 {name=l107 lab=VR}
 C {lab_pin.sym} 1520 100 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MR1 l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MR1 l=7u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l109 lab=VR}
 C {lab_pin.sym} 1480 300 0 0 {name=l110 lab=VR}
 C {lab_pin.sym} 1520 330 0 1 {name=l111 lab=VSS}

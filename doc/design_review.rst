@@ -313,8 +313,10 @@ it, and the bench or row that covers it. No limit was eased.
        from the end of the supply's 100 ns rise, and with 2 pF VREF peaks
        about 40 ns into the rise. Read from the start of the rise, the
        bench gives 5.79% at tt and 5.52% at slow with 2 pF in the 2.0 V
-       range, as the review found. The node that drives the peak was not
-       traced, and the buffer change (the clamp or the output stage holding
-       VREF, PBIAS held to VDD across the edge) is not built.
-     - dip_overshoot row at 10 and 20 pF; dip_overshoot_light row at 2 pF,
-       on the pending list.
+       range, as the review found. The clamp's replica MR1 is now 7 um long
+       instead of 4 um, which raises the level at which the clamp holds X, so
+       MN3 takes over sooner when VDD returns. With both cells extracted the
+       dip then reads 3.99% at tt, 4.02% at slow and 1.59% at fast with
+       2 pF, the RSEL edge 0.67% at worst, and VREF moves by 0.7 mV at fast,
+       85 C, where the clamp starts to conduct in regulation.
+     - dip_overshoot row at 2, 10 and 20 pF in both ranges, every corner.

@@ -277,7 +277,7 @@ proc per::draw {} {
         {nmos 1 0.45 {PDN PDN} {IBIAS VSS VCL}}
         {nmos 2 0.45 {PDN} {VREF VSS}}
         {nmos 2 1 {VCL} {VCL VR}}
-        {nmos 6 4 {VR} {VR VSS}}
+        {nmos 6 7 {VR} {VR VSS}}
     }]
 
     # BUFFER NMOS

@@ -118,4 +118,5 @@ With 500 ns steps the same runs agree within 0.1 deg at each corner (81.75 to 81
 
 With 2 pF on VREF the restart bench read 3.50% over after its supply dip at tt, while an overshoot bench with the same dip read 5.79%.
 measure.py read the peak from the end of the supply's 100 ns rise, and with a light load VREF peaks about 40 ns into the rise, while VDD is still coming back (1495.04 us in a 1495.0 to 1495.1 us rise). With 10 and 20 pF the peak comes after the rise, which is why the two benches agreed there.
-The overshoot is now read from the start of the rise, with a test whose peak lies inside the rise. The bench then reads 5.79% at tt, 5.52% at slow and 3.62% at fast with 2 pF in the 2.0 V range, against 4.29% at worst with 10 pF, unchanged. The light load is a row of its own, dip_overshoot_light, on the pending list until the buffer holds it.
+The overshoot is now read from the start of the rise, with a test whose peak lies inside the rise. The bench then read 5.79% at tt, 5.52% at slow and 3.62% at fast with 2 pF in the 2.0 V range, against 4.29% at worst with 10 pF, unchanged.
+The clamp's replica MR1 was lengthened from 4 to 7 um, which raises the clamp level on X. On the schematic periphery the tt case read 5.17%, 3.98%, 3.40% and 2.89% with MR1 4, 6, 7 and 8 um long, while VREF at fast and 85 C moved by 0.4, 0.8 and 1.4 mV for 6, 7 and 8 um as the clamp began to conduct in regulation. At 7 um, drawn and extracted, the dip reads 3.99% at tt, 4.02% at slow and 1.59% at fast with 2 pF (signoff sim on 2026-12-26).
