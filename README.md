@@ -31,32 +31,32 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c50316b on 2026-12-26 (`.ci/run`, which runs `make check`: 34.6 min on 8 cores, ending SIGNOFF PASS for each of the four configurations). The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME), read from its run folders, except the overshoot after an RSEL edge and the dip overshoot at fast, which come from `signoff sim signoff/clovref.toml overshoot` and `restart --at cload=2p` on the same netlists (2026-12-26). The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.026% | 0.40% | 0.44% |
+| VREF error after power-up, both ranges (function) | at most 1% at tt, 2% at every corner | 0.021% | 0.40% | 0.48% |
 | Start-up to 1% after the ramp (function) | at most 150 us | 50.4 us | 75.7 us | 30.8 us |
-| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.73 us | 0.89 us | 0.59 us |
+| RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.77 us | 0.96 us | 0.60 us |
 | Supply current, enabled (function) | at most 200 uA at tt | 180.8 uA | not judged | not judged |
-| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 80.5 | 68.6 | 114.0 |
-| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 100.1 uV | 92.8 uV | 117.8 uV |
-| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 7.0 | 21.1 | 11.7 |
+| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 81.5 | 68.5 | 117.6 |
+| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 102.3 uV | 92.6 uV | 121.9 uV (missed) |
+| Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 6.9 | 21.0 | 11.6 |
 | Box TC of each of 30 mismatch samples, 2.0 V range, 3.3 V (tc_mismatch) | at most 60 ppm/C | 43.5 (worst sample) | records | records |
 | Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 0.63% | records | records |
-| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 69.6 dB | 66.9 dB | 74.5 dB |
-| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 81.8 | 85.5 | 76.3 |
-| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.6 | 73.5 | 67.7 |
-| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.6 | 73.5 | 67.7 |
-| Model against the whole circuit, off the fit's points, 3.0 and 3.6 V, both ranges (model) | at most 3 mV at tt | 0.030 mV | not run | not run |
-| Restart after 1 us and 1 ms EN-low pulses and a supply dip (restart) | at most 150 us | 50.4 us | 75.6 us | 30.8 us |
-| Overshoot after a rising RSEL edge, 2, 10 and 20 pF (overshoot, rsel_overshoot) | at most 2% | 1.10% | 0.93% | 1.31% |
-| Overshoot after the restart bench's supply dip, both ranges (restart, dip_overshoot) | at most 5% | 4.29% | 4.06% | 2.61% |
+| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 70.2 dB | 67.4 dB | 75.1 dB |
+| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 81.7 | 85.5 | 76.0 |
+| Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.9 | 73.7 | 68.6 |
+| Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.9 | 73.7 | 68.6 |
+| Model against the whole circuit, off the fit's points, 3.0 and 3.6 V, both ranges (model) | at most 3 mV at tt | 0.052 mV | not run | not run |
+| Restart after 1 us and 1 ms EN-low pulses and a supply dip, 2, 10 and 20 pF (restart) | at most 150 us | 50.4 us | 75.6 us | 30.8 us |
+| Overshoot after a rising RSEL edge, 2, 10 and 20 pF (overshoot, rsel_overshoot) | at most 2% | 0.59% | 0.49% | 0.67% |
+| Overshoot after the restart bench's supply dip, both ranges, 2, 10 and 20 pF (restart, dip_overshoot) | at most 5% | 3.99% | 4.02% | 1.59% |
 | VBG_RAW box TC of the extracted core, 3.0 and 3.6 V (core_tc, signoff/core.toml) | at most 60 ppm/C | 6.8 | 20.8 | 11.5 |
-| Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.9 | 68.5 | 110.5 |
-| VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.021% | 0.40% | 0.45% |
+| Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.6 | 68.6 | 110.7 |
+| VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.016% | 0.40% | 0.48% |
 
-Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
+Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The integrated noise misses the stretch limit of 120 uV at fast (121.9 uV, against 117.8 uV in the CI run of c50316b). The only circuit change since that run is the longer clamp replica MR1, which holds the buffer's output clamp closer to its working level, and at fast and 85 C the clamp starts to conduct in regulation (VREF moves by 0.7 mV there). A stretch row gates nothing, and the miss is on the pending list. The same run caught the planted faults of the core and the periphery, and the run of c50316b caught all four: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
 
 ## Layout
 

@@ -18,9 +18,9 @@ Unless a line says otherwise, every figure here comes from ngspice with both dra
 
 After VDD is up and EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about a quarter of its nominal value, and the error amplifier then takes over. VBG follows VBG_RAW through the filter, so VREF is within 1% of its final value 50.4 us after EN rises at tt, 75.7 us at slow and 30.8 us at fast (CI, startup row).
 
-EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.24, 0.37 and 5.98 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags to 1.893 V at tt, and when VDD comes back it peaks at 2.086 V, 4.3% over, before it settles (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner with 2, 10 and 20 pF. With 2 pF the peak comes about 40 ns into the supply's 100 ns rise.
+EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.24, 0.37 and 5.98 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags, and when VDD comes back it peaks 3.99% over at tt with 2 pF (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner with 2, 10 and 20 pF. With 2 pF the peak comes about 40 ns into the supply's 100 ns rise.
 
-An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.73, 0.89 and 0.59 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 1.10% over 2.0 V with 20 pF at tt (2.022 V) and 1.31% at fast, and under 0.001% with 2 and 10 pF (CI, overshoot bench and rsel_overshoot row). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
+An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.77, 0.96 and 0.60 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 0.59% over 2.0 V with 20 pF at tt and 0.67% at fast, and under 0.001% with 2 and 10 pF (overshoot bench, signoff sim on 2026-12-26). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
 
 ## Electrical characteristics
 
@@ -30,24 +30,24 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 |---|---|---|---|---|---|---|
 | VREF, 1.5 V range | RSEL low, 3.3 V, -20 to 85 C | 1.4936 | 1.5004 | 1.5094 | V | curves, tc bench at 3.3 V in 10 C steps |
 | VREF, 2.0 V range | RSEL high, 3.3 V, -20 to 85 C | 1.9912 | 2.0004 | 2.0123 | V | curves, tc bench at 3.3 V in 10 C steps |
-| VREF error after power-up | both ranges, against 1.5 or 2.0 V | | 0.026 | 0.44 | % | CI, function_typ and function_corners |
+| VREF error after power-up | both ranges, against 1.5 or 2.0 V | | 0.021 | 0.48 | % | CI, function_typ and function_corners |
 | VREF spread over mismatch | 2.0 V range, sigma over mean | | 0.63 | | % | CI, mismatch row (30 samples) |
-| Temperature coefficient, box | -20 to 85 C, 3.0 and 3.6 V, both ranges | | 7.0 | 21.1 | ppm/C | CI, tc row |
+| Temperature coefficient, box | -20 to 85 C, 3.0 and 3.6 V, both ranges | | 6.9 | 21.0 | ppm/C | CI, tc row |
 | Temperature coefficient over mismatch | worst of 30 samples, 2.0 V range, 3.3 V | | 43.5 | | ppm/C | CI, tc_mismatch row |
 | Supply current | enabled, settled | 138.2 | 180.8 | 239.6 | uA | CI, function bench (the supply_current row judges tt only) |
-| Supply rejection at 10 kHz | 50 ohm source, 10 pF | 66.9 | 69.6 | | dB | CI, psrr row |
-| Supply rejection at 100 kHz | 50 ohm source, 10 pF | 63.6 | 64.1 | | dB | CI, psrr bench |
-| Supply rejection at 1 MHz | 50 ohm source, 10 pF | 39.5 | 40.8 | | dB | CI, psrr bench |
-| Noise density at 100 kHz | 2.0 V range, 10 pF | | 80.5 | 114.0 | nV/rtHz | CI, noise_100k row |
-| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 100.1 | 117.8 | uV rms | CI, noise_integrated row |
+| Supply rejection at 10 kHz | 50 ohm source, 10 pF | 67.4 | 70.2 | | dB | CI, psrr row |
+| Supply rejection at 100 kHz | 50 ohm source, 10 pF | 64.8 | 65.7 | | dB | CI, psrr bench |
+| Supply rejection at 1 MHz | 50 ohm source, 10 pF | 42.1 | 43.0 | | dB | CI, psrr bench |
+| Noise density at 100 kHz | 2.0 V range, 10 pF | | 81.5 | 117.6 | nV/rtHz | CI, noise_100k row |
+| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 102.3 | 121.9 | uV rms | CI, noise_integrated row |
 | Noise, 0.1 to 10 Hz | 2.0 V range, largest of 10 seeds | | 464 | 530 | uV p-p | model record |
 | Start-up to 1% | from EN high | 30.8 | 50.4 | 75.7 | us | CI, startup row |
 | Restart to 1% | after EN low or a supply dip | 30.8 | 50.4 | 75.6 | us | CI, restart row |
-| RSEL settling to 0.1% | 10 pF | 0.59 | 0.73 | 0.89 | us | CI, rsel_settling row |
-| Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 1.10 | 1.31 | % | CI, rsel_overshoot row |
-| Overshoot after a 5 us dip to 2.0 V | both ranges, 10 pF | | 4.29 | 4.29 | % | CI, dip_overshoot row |
-| Error amplifier phase margin | 2 and 20 pF | 76.3 | 81.8 | | deg | CI, ea_stability row |
-| Buffer phase margin | 2 and 20 pF | 67.7 | 71.6 | | deg | CI, buffer_stability row |
+| RSEL settling to 0.1% | 10 pF | 0.60 | 0.77 | 0.96 | us | CI, rsel_settling row |
+| Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 0.59 | 0.67 | % | overshoot bench, signoff sim on 2026-12-26 (rsel_overshoot row) |
+| Overshoot after a 5 us dip to 2.0 V | both ranges, 2, 10 and 20 pF | | 3.99 | 4.02 | % | CI, dip_overshoot row |
+| Error amplifier phase margin | 2 and 20 pF | 76.0 | 81.7 | | deg | CI, ea_stability row |
+| Buffer phase margin | 2 and 20 pF | 68.6 | 71.9 | | deg | CI, buffer_stability row |
 | Load capacitance | | 2 | 10 | 20 | pF | |
 
 The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
