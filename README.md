@@ -31,7 +31,7 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME), read from its run folders, except the overshoot after an RSEL edge and the dip overshoot at fast, which come from `signoff sim signoff/clovref.toml overshoot` and `restart --at cload=2p` on the same netlists (2026-12-26). The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME), read from its run folders and values files. The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -20,7 +20,7 @@ After VDD is up and EN rises, the start-up pulls PG low until a quarter-size cop
 
 EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.24, 0.37 and 5.98 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags, and when VDD comes back it peaks 3.99% over at tt with 2 pF (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner with 2, 10 and 20 pF. With 2 pF the peak comes about 40 ns into the supply's 100 ns rise.
 
-An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.77, 0.96 and 0.60 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 0.59% over 2.0 V with 20 pF at tt and 0.67% at fast, and under 0.001% with 2 and 10 pF (overshoot bench, signoff sim on 2026-12-26). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
+An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.77, 0.96 and 0.60 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 0.59% over 2.0 V with 20 pF at tt and 0.67% at fast, and under 0.001% with 2 and 10 pF (CI, overshoot bench and rsel_overshoot row). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
 
 ## Electrical characteristics
 
@@ -44,7 +44,7 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 | Start-up to 1% | from EN high | 30.8 | 50.4 | 75.7 | us | CI, startup row |
 | Restart to 1% | after EN low or a supply dip | 30.8 | 50.4 | 75.6 | us | CI, restart row |
 | RSEL settling to 0.1% | 10 pF | 0.60 | 0.77 | 0.96 | us | CI, rsel_settling row |
-| Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 0.59 | 0.67 | % | overshoot bench, signoff sim on 2026-12-26 (rsel_overshoot row) |
+| Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 0.59 | 0.67 | % | CI, rsel_overshoot row |
 | Overshoot after a 5 us dip to 2.0 V | both ranges, 2, 10 and 20 pF | | 3.99 | 4.02 | % | CI, dip_overshoot row |
 | Error amplifier phase margin | 2 and 20 pF | 76.0 | 81.7 | | deg | CI, ea_stability row |
 | Buffer phase margin | 2 and 20 pF | 68.6 | 71.9 | | deg | CI, buffer_stability row |
