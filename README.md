@@ -31,7 +31,7 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME), read from its run folders and values files. The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME; 65.8 min on 8 cores shared with other simulation jobs, ending SIGNOFF PASS for each of the four configurations), read from its run folders and values files. The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-1
 | Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.6 | 68.6 | 110.7 |
 | VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.016% | 0.40% | 0.48% |
 
-Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The integrated noise misses the stretch limit of 120 uV at fast (121.9 uV, against 117.8 uV in the CI run of c50316b). The only circuit change since that run is the longer clamp replica MR1, which holds the buffer's output clamp closer to its working level, and at fast and 85 C the clamp starts to conduct in regulation (VREF moves by 0.7 mV there). A stretch row gates nothing, and the miss is on the pending list. The same run caught the planted faults of the core and the periphery, and the run of c50316b caught all four: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
+Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The integrated noise misses the stretch limit of 120 uV at fast (121.9 uV, against 117.8 uV in the CI run of c50316b). The only circuit change since that run is the longer clamp replica MR1, which holds the buffer's output clamp closer to its working level, and at fast and 85 C the clamp starts to conduct in regulation (VREF moves by 0.7 mV there). A stretch row gates nothing, and the miss is on the pending list. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
 
 ## Layout
 
