@@ -2,7 +2,7 @@
 
 clovref is a buffered bandgap reference hard macro for IHP SG13G2. It gives VREF of 1.5 V or 2.0 V, chosen by RSEL, from one 3.0 to 3.6 V supply over -20 to 85 C, and drives 2 to 20 pF with no DC load. A PTAT core of npn13G2 arrays with a two-stage error amplifier makes VBG_RAW at the zero-TC point of the kit's bipolar (about 1.044 V at tt), an RC filter of 483 kOhm and 20 pF (16 kHz) removes most of the core's noise, and a two-stage buffer with a switched rhigh ladder scales the filtered VBG by 1.437 or 1.916. There is no trim.
 
-Unless a line says otherwise, every figure here comes from ngspice with both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as the netlists that Magic extracts from their layouts, joined by the top-level netlist without its routes. "CI" names the clean-clone run of `.ci/run` given in the README's results section, whose corners are tt (3.3 V, 27 C), slow (ss MOS, worst-case passives and bipolar, 3.0 V, -20 C) and fast (ff MOS, best-case passives and bipolar, 3.6 V, 85 C). "Curves" names the runs of the `make plots` target on the same netlists and commit (2026-12-26, run after the CI run on commit c50316b with the same circuit), and "records" the pages in doc/records/, which were run on 2026-12-25 on earlier netlists (the core before it was compacted, the other blocks as schematics and the buffer without its output clamp). Figures marked model come from the real-number model.
+Unless a line says otherwise, every figure here comes from ngspice with both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as the netlists that Magic extracts from their layouts, joined by the top-level netlist without its routes. "CI" names the clean-clone run of `.ci/run` given in the README's results section, whose corners are tt (3.3 V, 27 C), slow (ss MOS, worst-case passives and bipolar, 3.0 V, -20 C) and fast (ff MOS, best-case passives and bipolar, 3.6 V, 85 C). "Curves" names the runs of the `make plots` target on commit c50316b (2026-12-26), whose buffer had the clamp replica MR1 4 um long instead of 7 um; they were not rerun on the present circuit, which moves VREF by 0.3 mV at tt and 0.7 mV at fast and lowers the overshoot after an RSEL edge and a supply dip, and "records" the pages in doc/records/, which were run on 2026-12-25 on earlier netlists (the core before it was compacted, the other blocks as schematics and the buffer without its output clamp). Figures marked model come from the real-number model.
 
 ## Pins
 
