@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any circuit existed (R1 to R12), and the
 first whole circuit was reviewed again on its schematics (R13 to R18), and
 the drawn core with the model a third time (R19 to R24), and the drawn macro
-with the plan of the trim a fourth time (R25 to R32). The reviewers had no
+with the plan of the trim a fourth time (R25 to R32), and the datasheet
+against the drawn macro once more (R33). The reviewers had no
 part in the design. The first round worked each case by hand
 from the kit's model cards, the second ran single benches and a few extra
 sweeps. The table below keeps every finding, what the circuit now does about
@@ -153,7 +154,7 @@ it, and the bench or row that covers it. No limit was eased.
        common source, and the clean-clone CI run on the extracted core reads
        69.3 to 73.1 dB at 10 kHz, so no lower filter corner was needed.
      - psrr row at every corner in both ranges, with psrr_vbg_raw_10k_db,
-       and psrr_100k_db and psrr_1m_db for the datasheet.
+       and psrr_100k_db and psrr_1m_db printed but not judged.
    * - R16
      - measure.py left a start, restart or RSEL event out of its figure, with
        a note, when VREF was off target or still outside its band at the end
@@ -320,3 +321,10 @@ it, and the bench or row that covers it. No limit was eased.
        2 pF, the RSEL edge 0.67% at worst, and VREF moves by 0.7 mV at fast,
        85 C, where the clamp starts to conduct in regulation.
      - dip_overshoot row at 2, 10 and 20 pF in both ranges, every corner.
+   * - R33
+     - The datasheet's supply-rejection rows read as the macro's, but come
+       from both cells without its routes and rings.
+     - minor
+     - The datasheet names that netlist; its 100 kHz and 1 MHz rows are
+       withdrawn.
+     - psrr row; the whole macro not simulated.
