@@ -36,6 +36,8 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 | Temperature coefficient over mismatch | worst of 30 samples, 2.0 V range, 3.3 V | | 43.5 | | ppm/C | CI, tc_mismatch row |
 | Supply current | enabled, settled | 138.2 | 180.8 | 239.6 | uA | CI, function bench (the supply_current row judges tt only) |
 | Supply rejection at 10 kHz | 50 ohm source, 10 pF, both cells without the macro's routes | 67.4 | 70.2 | | dB | CI, psrr row |
+| Supply rejection at 100 kHz | 50 ohm source, 10 pF, both cells without the macro's routes | 64.0 | 64.7 | | dB | clean-clone CI run of b0729d1 (2026-12-27), psrr bench |
+| Supply rejection at 1 MHz | 50 ohm source, 10 pF, both cells without the macro's routes | 39.3 | 40.6 | | dB | clean-clone CI run of b0729d1 (2026-12-27), psrr bench |
 | Noise density at 100 kHz | 2.0 V range, 10 pF | | 81.5 | 117.6 | nV/rtHz | CI, noise_100k row |
 | Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 102.3 | 121.9 | uV rms | CI, noise_integrated row |
 | Noise, 0.1 to 10 Hz | 2.0 V range, largest of 10 seeds | | 464 | 530 | uV p-p | model record |
@@ -48,7 +50,7 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 | Buffer phase margin | 2 and 20 pF | 68.6 | 71.9 | | deg | CI, buffer_stability row |
 | Load capacitance | | 2 | 10 | 20 | pF | |
 
-The macro's top-level routes and rings lower the supply rejection at 10 kHz and above, and the supply-rejection row was not simulated on the whole drawn macro. The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
+The macro's top-level routes and rings lower the supply rejection at 10 kHz and above, and the supply-rejection rows were not simulated on the whole drawn macro. The run of b0729d1 simulated the same circuit as the CI run of 2a20d45 and read the same 10 kHz figures to 0.1 dB. The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
 
 ## Curves
 
