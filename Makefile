@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout extract test signoff check plots records model-records clean
+.PHONY: all netlist layout extract rules test signoff check plots records model-records clean
 
 # FUNCTION BENCH AT TT
 # Prints VREF and the bench's figures in both ranges, on the drawn cells as
@@ -38,7 +38,7 @@ signoff: netlist layout extract
 	done; \
 	exit $$status
 
-check: netlist layout extract test signoff
+check: netlist layout extract rules test signoff
 
 # DRAWN CELLS
 # Magic draws each cell from its script in build/layout; the GDS stays there.
@@ -56,6 +56,14 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) "$(CURDIR)/$<" < /dev/null > $*.log 2>&1 \
 		|| { tail -n 30 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# SPACE BESIDE WIDE LINES
+# The kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured on the three cells by
+# the project's own script: signoff's DRC runs the kit's deck, whose rules for
+# them find no space in a cell that breaks them.
+rules: layout
+	$${PYTHON_EXE:-python3} layout/wide_space.py build/layout/core.gds \
+		build/layout/periphery.gds build/layout/clovref.gds
 
 # EXTRACTED CORE FOR SIMULATION
 # Magic's netlist of the drawn core, changed in two ways for ngspice. Every

@@ -5,7 +5,8 @@ The plan was reviewed once before any circuit existed (R1 to R12), and the
 first whole circuit was reviewed again on its schematics (R13 to R18), and
 the drawn core with the model a third time (R19 to R24), and the drawn macro
 with the plan of the trim a fourth time (R25 to R32), and the datasheet
-against the drawn macro once more (R33). The reviewers had no
+against the drawn macro once more (R33), and the drawn cells against the
+kit's wide-line spacing (R34). The reviewers had no
 part in the design. The first round worked each case by hand
 from the kit's model cards, the second ran single benches and a few extra
 sweeps. The table below keeps every finding, what the circuit now does about
@@ -170,9 +171,11 @@ it, and the bench or row that covers it. No limit was eased.
        spacing would copy a check that signoff makes, since its DRC runs the
        kit's decks, which hold exactly those rules.
      - plan fault
-     - No such script is written. The pending row own-rule-scripts keeps the
-       specification's request visible and gives that reason.
-     - drc of signoff/core.toml.
+     - For the wide-line spacing that reason does not hold, and the script
+       is written (R34). No LU.b script is written; the pending row
+       own-rule-scripts keeps that request visible.
+     - drc of signoff/core.toml for LU.b; make rules for the wide-line
+       spacing.
    * - R18
      - Mismatch was drawn at tt only, and six samples at slow gave a VREF
        sigma of about 1.5%.
@@ -328,3 +331,15 @@ it, and the bench or row that covers it. No limit was eased.
      - The datasheet names that netlist; its 100 kHz and 1 MHz rows cover
        both ranges.
      - psrr row; the whole macro not simulated.
+   * - R34
+     - The kit's wide-line spacing was broken in the drawn cells, and the
+       kit's deck, as signoff's DRC runs it, finds no such space: the
+       collector-base strap of every npn13G2 lay 0.20 um from its 0.7 um emitter Metal1
+       (M1.e), and the filter capacitors' 59.2 um bottom plates 0.25 um apart
+       (M5.f).
+     - serious
+     - The strap keeps 0.22 um from the emitter Metal1. The bottom plates, all
+       on VSS, are one Metal5 plate. layout/wide_space.py measures M1.e,
+       M1.f, Mn.e, Mn.f and TM2.bR on the three cells, and the pending list
+       carries the deck's miss as a tool row.
+     - make rules in make check; tests/test_wide_space.py.

@@ -45,7 +45,9 @@ proc bjt::ptap_ring {x1 y1 x2 y2} {
 # them to its own emitter.
 proc bjt::site {kind x y} {
     place npn13G2 $x $y
-    rect metal1 [expr {$x + 0.55}] [expr {$y - 1.25}] [expr {$x + 0.925}] [expr {$y + 1.26}]
+    # the strap joining the kit's collector and base bars keeps 0.22 um from
+    # the emitter's Metal1, which is 0.7 um wide over a 1.56 um run (M1.e)
+    rect metal1 [expr {$x + 0.57}] [expr {$y - 1.25}] [expr {$x + 0.925}] [expr {$y + 1.26}]
     switch $kind {
         upper {
             rect metal1 [expr {$x - 0.3}] [expr {$y + 1.02}] [expr {$x + 0.3}] [expr {$y + 2.6}]

@@ -366,9 +366,10 @@ proc per::draw {} {
 
     # CAPACITORS
     # The Miller capacitor spans the cell at the bottom and its plates come
-    # up into the contact strip. The filter capacitors' plates are 0.25 um
-    # apart, because abutting plates leave the top plates closer than TM1.b
-    # allows.
+    # up into the contact strip. The filter capacitors are 0.25 um apart,
+    # because abutting ones leave the top plates closer than TM1.b allows.
+    # Their bottom plates, all on VSS, are joined across that gap into one
+    # Metal5 plate: a 0.25 um space between plates 59.2 um wide breaks Mn.f.
     mim 0.5 0.0 66
     rect metal5 0.5 66.0 2.5 69.7
     rect via4 0.9 68.1 2.1 69.3
@@ -379,6 +380,7 @@ proc per::draw {} {
     foreach k {0 1 2 3} {
         set y [expr {$y_cap + $k * 59.45}]
         mim 8.5 $y 58
+        if {$k < 3} { rect metal5 8.5 [expr {$y + 59.2}] 67.7 [expr {$y + 59.45}] }
         bottom_contact VSS 8.5 [expr {$y + 20.0}]
         top_strap 8.5 [expr {$y + 50.0}]
     }

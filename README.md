@@ -68,7 +68,7 @@ Each cell is the worst value over the row's conditions at that corner. The overs
 | periphery | 68.0 by 305.8 um | 20,791 um2 | no violation | 92 devices and 12 ports match |
 | clovref, the macro | 231.0 by 323.0 um | 74,622 um2 | no violation | 344 devices and 5 ports match |
 
-The areas are signoff's core.area_um2, periphery.area_um2 and clovref.area_um2, and the DRC runs the kit's decks (same CI run). signoff's LEF check found the abstract 231 by 323.04 um with 5 pins and no metal outside a PIN or OBS. The macro is over the plan's aim of 65,000 um2, because the filter's 20 pF and the buffer's 6.5 pF of MIM take about 17,800 um2 of the periphery even though they are drawn over its devices; it is on the pending list.
+The areas are signoff's core.area_um2, periphery.area_um2 and clovref.area_um2, and the DRC runs the kit's decks (same CI run). Those decks find no space beside a wide line, even where one breaks their rules, so `make rules` measures M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the three cells with the project's own script, layout/wide_space.py, and read no violation in any of them (same CI run); the pending list carries this as a tool row. signoff's LEF check found the abstract 231 by 323.04 um with 5 pins and no metal outside a PIN or OBS. The macro is over the plan's aim of 65,000 um2, because the filter's 20 pF and the buffer's 6.5 pF of MIM take about 17,800 um2 of the periphery even though they are drawn over its devices; it is on the pending list.
 
 The pins, measured from the macro's lower-left corner as in the LEF:
 
@@ -96,13 +96,14 @@ Rows not met, records that stopped, and parts not built yet are listed in signof
 
 ```
 make          # netlists the schematics, draws and extracts the cells, and runs the function bench at tt, both ranges
-make check    # what CI runs: netlists, the drawn cells, the macro and its LEF, the core's extraction, the tests, then signoff run on all four configurations
+make check    # what CI runs: netlists, the drawn cells, the macro and its LEF, the core's extraction, the wide-line spacing of the three cells, the tests, then signoff run on all four configurations
+make rules    # only the wide-line spacing of the three drawn cells (layout/wide_space.py)
 make records  # the long sweeps outside CI, written under doc/records/ (about 2 h on 8 cores)
 make model-records  # only the two records that use the model (about 15 min)
 make plots    # the datasheet's curves and the pictures of the drawn core and macro (needs matplotlib, about 30 min)
 ```
 
-The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Icarus Verilog 13 (iverilog and vvp), Python 3 with numpy and pytest (and matplotlib for `make plots`), KLayout's Python module (in $PYTHON_EXE, for the layout scripts' resistor marker layers and pin read-back, and the layout pictures), and `signoff`, the sign-off command of this machine. Four configurations are judged by it:
+The project needs these tools on the path: xschem, ngspice, Magic, Netgen, Icarus Verilog 13 (iverilog and vvp), Python 3 with numpy and pytest (and matplotlib for `make plots`), KLayout's Python module (in $PYTHON_EXE, for the layout scripts' resistor marker layers and pin read-back, the wide-line spacing script, and the layout pictures), and `signoff`, the sign-off command of this machine. Four configurations are judged by it:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -116,9 +117,9 @@ Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN me
 | Folder | Holds |
 |---|---|
 | circuits/ | leaf schematics and symbols, core.spice, periphery.spice, clovref.spice, and the scripts that typed out the regular parts of ptat_core.sch (its bipolar arrays) and all of noise_filter.sch |
-| layout/ | core.tcl, periphery.tcl and clovref.tcl, the Magic scripts that draw the two cells and the macro |
+| layout/ | core.tcl, periphery.tcl and clovref.tcl, the Magic scripts that draw the two cells and the macro, and wide_space.py, which measures the space beside wide lines |
 | benches/ | one ngspice deck a bench (tc.sp serves tc, core_tc and the records' tc_fine, by its step parameter), the Tian probe, and measure.py, which turns each bench's data into figures |
 | model/ | clovref.sv, its testbenches, and characterise.py with its decks, the model bench that fits the parameters and compares the model with the whole circuit |
 | signoff/ | clovref.toml, core.toml, periphery.toml and macro.toml, the locked limits files that they include, and pending |
-| tests/ | tests of measure.py, of the model and its bench, and of the records' scripts, their cases in cases/, and the planted faults in faults/ |
+| tests/ | tests of measure.py, of wide_space.py, of the model and its bench, and of the records' scripts, their cases in cases/, and the planted faults in faults/ |
 | doc/ | the datasheet, the design review table, failure notes, the resistor noise check, the plots and their scripts, and records/ with the long sweeps |

@@ -82,7 +82,7 @@ RSEL steps at 2, 10 and 20 pF at tt.
 
 ![RSEL step](rsel_step.png)
 
-The macro is 231.0 by 323.0 um (74,622 um2) with no DRC violation in the kit's decks, an LVS match of its flat extraction against the top-level netlist, and a LEF abstract that signoff's LEF check accepts (CI, signoff/macro.toml). The core is 144.8 by 309.5 um (44,821 um2) and the periphery 68.0 by 305.8 um (20,791 um2), each with no DRC violation and an LVS match (CI, signoff/core.toml and signoff/periphery.toml). The README gives the pin positions. A p+ substrate tap tied to VSS runs under the macro's outer ring. The LEF blocks every routing layer from Metal1 to TopMetal2 over the whole macro, so no chip-level route may cross it on any layer, and it leaves only the five pins open at the edge.
+The macro is 231.0 by 323.0 um (74,622 um2) with no DRC violation in the kit's decks, an LVS match of its flat extraction against the top-level netlist, and a LEF abstract that signoff's LEF check accepts (CI, signoff/macro.toml). The core is 144.8 by 309.5 um (44,821 um2) and the periphery 68.0 by 305.8 um (20,791 um2), each with no DRC violation and an LVS match (CI, signoff/core.toml and signoff/periphery.toml). The kit's decks find no space beside a wide line even where one breaks their rules, so the project's own script measures M1.e, M1.f, Mn.e, Mn.f and TM2.bR on the core, the periphery and the macro, and finds no violation in any of them (CI, `make rules`). The README gives the pin positions. A p+ substrate tap tied to VSS runs under the macro's outer ring. The LEF blocks every routing layer from Metal1 to TopMetal2 over the whole macro, so no chip-level route may cross it on any layer, and it leaves only the five pins open at the edge.
 
 ![The drawn macro](macro_layout.png)
 
