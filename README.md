@@ -31,7 +31,7 @@ RSEL ─────────────────────────
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-12-26 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME; 65.8 min on 8 cores shared with other simulation jobs, ending SIGNOFF PASS for each of the four configurations), read from its run folders and values files. The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
+Every figure below comes from the clean-clone CI run of commit 0df673d on 2026-12-27 (`.ci/run`, which runs `make check` on a fresh clone with an empty HOME; 85.1 min on 8 cores with no other job, ending SIGNOFF PASS for each of the four configurations), read from its run folders and values files. The rows of signoff/clovref.toml simulate both drawn cells, the core (ptat_core and error_amp) and the periphery (startup, noise_filter, buffer, range_ladder and enable), as Magic extracts them from their layouts with their wiring capacitance, joined by circuits/clovref.spice without the top-level routes. core_tc simulates the extracted core with the periphery as xschem netlists of its schematics, periphery_noise the extracted periphery with the core as schematics, and macro_function the flat extraction of the whole drawn macro, its routes and rings included. Only the model row compares the model with the circuit. Limits are those of the specification; the tc_mismatch, restart, rsel_overshoot, dip_overshoot and core_tc rows are the project's own.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -39,24 +39,24 @@ Every figure below comes from the clean-clone CI run of commit 2a20d45 on 2026-1
 | Start-up to 1% after the ramp (function) | at most 150 us | 50.4 us | 75.7 us | 30.8 us |
 | RSEL settling to 0.1%, 10 pF (function) | at most 5 us | 0.77 us | 0.96 us | 0.60 us |
 | Supply current, enabled (function) | at most 200 uA at tt | 180.8 uA | not judged | not judged |
-| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 81.5 | 68.5 | 117.6 |
-| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 102.3 uV | 92.6 uV | 121.9 uV (missed) |
+| Spot noise at 100 kHz, 2.0 V range (noise) | at most 150 nV/rtHz | 80.5 | 68.5 | 110.3 |
+| Integrated noise, 100 Hz to 1 MHz (noise, stretch) | at most 120 uV | 100.3 uV | 92.6 uV | 114.0 uV |
 | Box TC, -20 to 85 C, 3.0 and 3.6 V, both ranges (tc) | at most 60 ppm/C | 6.9 | 21.0 | 11.6 |
 | Box TC of each of 30 mismatch samples, 2.0 V range, 3.3 V (tc_mismatch) | at most 60 ppm/C | 43.5 (worst sample) | records | records |
 | Mismatch, sigma over mean, 30 samples (mismatch) | at most 1.5% | 0.63% | records | records |
-| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 70.2 dB | 67.4 dB | 75.1 dB |
-| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 81.7 | 85.5 | 76.0 |
+| Supply rejection at 10 kHz, 50 ohm (psrr) | at least 45 dB | 70.2 dB | 67.4 dB | 75.4 dB |
+| Error amplifier loop phase margin, 2 and 20 pF (loop_ea) | at least 45 deg | 81.7 | 85.5 | 76.1 |
 | Buffer loop phase margin, 2 and 20 pF (loop_buffer) | at least 45 deg | 71.9 | 73.7 | 68.6 |
 | Buffer phase margin at 20 pF (loop_buffer, stretch) | at least 60 deg | 71.9 | 73.7 | 68.6 |
-| Model against the whole circuit, off the fit's points, 3.0 and 3.6 V, both ranges (model) | at most 3 mV at tt | 0.052 mV | not run | not run |
+| Model against the whole circuit, off the fit's points, 3.0 and 3.6 V, both ranges (model) | at most 3 mV at tt | 0.053 mV | not run | not run |
 | Restart after 1 us and 1 ms EN-low pulses and a supply dip, 2, 10 and 20 pF (restart) | at most 150 us | 50.4 us | 75.6 us | 30.8 us |
 | Overshoot after a rising RSEL edge, 2, 10 and 20 pF (overshoot, rsel_overshoot) | at most 2% | 0.59% | 0.49% | 0.67% |
-| Overshoot after the restart bench's supply dip, both ranges, 2, 10 and 20 pF (restart, dip_overshoot) | at most 5% | 3.99% | 4.02% | 1.59% |
+| Overshoot after the restart bench's supply dip, both ranges, 2, 10 and 20 pF (restart, dip_overshoot) | at most 5% | 4.02% | 4.02% | 1.60% |
 | VBG_RAW box TC of the extracted core, 3.0 and 3.6 V (core_tc, signoff/core.toml) | at most 60 ppm/C | 6.8 | 20.8 | 11.5 |
-| Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.6 | 68.6 | 110.7 |
+| Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.7 | 68.3 | 110.7 |
 | VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.016% | 0.40% | 0.48% |
 
-Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The integrated noise misses the stretch limit of 120 uV at fast (121.9 uV, against 117.8 uV in the CI run of c50316b). The only circuit change since that run is the longer clamp replica MR1, which holds the buffer's output clamp closer to its working level, and at fast and 85 C the clamp starts to conduct in regulation (VREF moves by 0.7 mV there). A stretch row gates nothing, and the miss is on the pending list. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
+Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The noise at fast is sensitive to the core's wiring: the circuit of the CI run of 2a20d45, whose extracted core differed only in three wiring capacitances to VSS 1 to 2% larger (VA and the Q2 and Q3 nodes, where the collector-base straps were 20 nm wider), read 117.6 nV/rtHz and 121.9 uV there, over the stretch limit of 120 uV. In hand runs of the noise bench at fast on both netlists (signoff sim, 2026-12-27), every core device gives about 12% less noise at VREF at 100 kHz on the present one, the whole spectrum is 7 to 8% lower from 100 Hz to 50 kHz, and the core's node voltages after the power-up agree to 8 digits; the cause is not found. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
 
 ## Layout
 

@@ -18,7 +18,7 @@ Unless a line says otherwise, every figure here comes from ngspice with both dra
 
 After VDD is up and EN rises, the start-up pulls PG low until a quarter-size copy of the core current passes about a quarter of its nominal value, and the error amplifier then takes over. VBG follows VBG_RAW through the filter, so VREF is within 1% of its final value 50.4 us after EN rises at tt, 75.7 us at slow and 30.8 us at fast (CI, startup row).
 
-EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.24, 0.37 and 5.98 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags, and when VDD comes back it peaks 3.99% over at tt with 2 pF (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner with 2, 10 and 20 pF. With 2 pF the peak comes about 40 ns into the supply's 100 ns rise.
+EN low for 1 us or 1 ms is followed by a restart from the same state as a power-up, and VREF is back within 1% after 50.4, 75.6 and 30.8 us at tt, slow and fast. After a 5 us dip of VDD to 2.0 V, VREF recovers without a new start-up and is back within 1% 0.27, 0.27 and 5.97 us after the supply returns (CI, restart row). During the dip VREF in the 2.0 V range sags, and when VDD comes back it peaks 4.02% over at tt with 2 pF (CI, restart bench and dip_overshoot row). The buffer's output clamp holds the gate of its output NMOS near its working level during the dip, which keeps that peak under 5% at every corner with 2, 10 and 20 pF. With 2 pF the peak comes about 40 ns into the supply's 100 ns rise.
 
 An RSEL edge moves the buffer's feedback tap, so VREF steps between ranges with no start-up. VREF settles to 0.1% within 0.77, 0.96 and 0.60 us at tt, slow and fast with 10 pF (CI, rsel_settling row). A rising step peaks 0.59% over 2.0 V with 20 pF at tt and 0.67% at fast, and under 0.001% with 2 and 10 pF (CI, overshoot bench and rsel_overshoot row). At tt it settles within 0.92 us with 2 pF and 1.01 us with 20 pF (curves, function bench with cload of 2 and 20 pF).
 
@@ -36,21 +36,21 @@ Min and max are the least and greatest value over the tt, slow and fast corners,
 | Temperature coefficient over mismatch | worst of 30 samples, 2.0 V range, 3.3 V | | 43.5 | | ppm/C | CI, tc_mismatch row |
 | Supply current | enabled, settled | 138.2 | 180.8 | 239.6 | uA | CI, function bench (the supply_current row judges tt only) |
 | Supply rejection at 10 kHz | 50 ohm source, 10 pF, both cells without the macro's routes | 67.4 | 70.2 | | dB | CI, psrr row |
-| Supply rejection at 100 kHz | 50 ohm source, 10 pF, both cells without the macro's routes | 64.0 | 64.7 | | dB | clean-clone CI run of b0729d1 (2026-12-27), psrr bench |
-| Supply rejection at 1 MHz | 50 ohm source, 10 pF, both cells without the macro's routes | 39.3 | 40.6 | | dB | clean-clone CI run of b0729d1 (2026-12-27), psrr bench |
-| Noise density at 100 kHz | 2.0 V range, 10 pF | | 81.5 | 117.6 | nV/rtHz | CI, noise_100k row |
-| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 102.3 | 121.9 | uV rms | CI, noise_integrated row |
+| Supply rejection at 100 kHz | 50 ohm source, 10 pF, both cells without the macro's routes | 64.0 | 64.7 | | dB | CI, psrr bench |
+| Supply rejection at 1 MHz | 50 ohm source, 10 pF, both cells without the macro's routes | 39.3 | 40.7 | | dB | CI, psrr bench |
+| Noise density at 100 kHz | 2.0 V range, 10 pF | | 80.5 | 110.3 | nV/rtHz | CI, noise_100k row |
+| Noise, 100 Hz to 1 MHz | 2.0 V range, 10 pF | | 100.3 | 114.0 | uV rms | CI, noise_integrated row |
 | Noise, 0.1 to 10 Hz | 2.0 V range, largest of 10 seeds | | 464 | 530 | uV p-p | model record |
 | Start-up to 1% | from EN high | 30.8 | 50.4 | 75.7 | us | CI, startup row |
 | Restart to 1% | after EN low or a supply dip | 30.8 | 50.4 | 75.6 | us | CI, restart row |
 | RSEL settling to 0.1% | 10 pF | 0.60 | 0.77 | 0.96 | us | CI, rsel_settling row |
 | Overshoot after a rising RSEL edge | 2, 10 and 20 pF | | 0.59 | 0.67 | % | CI, rsel_overshoot row |
-| Overshoot after a 5 us dip to 2.0 V | both ranges, 2, 10 and 20 pF | | 3.99 | 4.02 | % | CI, dip_overshoot row |
-| Error amplifier phase margin | 2 and 20 pF | 76.0 | 81.7 | | deg | CI, ea_stability row |
+| Overshoot after a 5 us dip to 2.0 V | both ranges, 2, 10 and 20 pF | | 4.02 | 4.02 | % | CI, dip_overshoot row |
+| Error amplifier phase margin | 2 and 20 pF | 76.1 | 81.7 | | deg | CI, ea_stability row |
 | Buffer phase margin | 2 and 20 pF | 68.6 | 71.9 | | deg | CI, buffer_stability row |
 | Load capacitance | | 2 | 10 | 20 | pF | |
 
-The macro's top-level routes and rings lower the supply rejection at 10 kHz and above, and the supply-rejection rows were not simulated on the whole drawn macro. The run of b0729d1 simulated the same circuit as the CI run of 2a20d45 and read the same 10 kHz figures to 0.1 dB. The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
+The macro's top-level routes and rings lower the supply rejection at 10 kHz and above, and the supply-rejection rows were not simulated on the whole drawn macro. The noise at fast moves by several percent with small changes of the core's wiring capacitance (README, Results). The specification holds supply current at tt only; the fast corner draws 239.6 uA. VREF over mismatch at slow and fast is in the records (0.62% and 0.80% sigma over mean, earlier netlists).
 
 ## Curves
 
@@ -62,7 +62,7 @@ VREF of the 30 mismatch samples at tt in the 2.0 V range. The envelope spans 1.9
 
 ![VREF over mismatch](vref_mismatch.png)
 
-Noise density at VREF in the 2.0 V range with the share of each drawn cell at tt, from the per-device contributions of the noise bench, and the total at each corner. The extracted periphery is one flat netlist, so its filter, buffer and ladder are shown together. In CI the core gives 82% of the noise power at 1 kHz and 35% at 100 kHz at tt, and 63% at 100 kHz at fast.
+Noise density at VREF in the 2.0 V range with the share of each drawn cell at tt, from the per-device contributions of the noise bench, and the total at each corner. The extracted periphery is one flat netlist, so its filter, buffer and ladder are shown together. In CI the core gives 82% of the noise power at 1 kHz and 35% at 100 kHz at tt, and 60% at 100 kHz at fast.
 
 ![Noise by block](noise_blocks.png)
 
