@@ -1,6 +1,6 @@
 """Space beside a wide line, measured on a drawn GDS.
 
-The kit's rules (IHP SG13G2 layout rules, sections 5.16, 5.17 and 5.26):
+The kit's rules (IHP SG13G2 layout rules, sections 5.16, 5.17 and 5.25):
 
     M1.e   Metal1 wider than 0.3 um, parallel run above 1 um:      0.22 um
     M1.f   Metal1 wider than 10 um, parallel run above 10 um:      0.6 um

@@ -56,7 +56,7 @@ Every figure below comes from the clean-clone CI run of commit 0df673d on 2026-1
 | Spot noise at 100 kHz of the extracted periphery (periphery_noise, signoff/periphery.toml) | at most 150 nV/rtHz | 80.7 | 68.3 | 110.7 |
 | VREF error of the whole extracted macro, both ranges (macro_function, signoff/macro.toml) | at most 2% | 0.016% | 0.40% | 0.48% |
 
-Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The noise at fast is sensitive to the core's wiring: the circuit of the CI run of 2a20d45, whose extracted core differed only in three wiring capacitances to VSS 1 to 2% larger (VA and the Q2 and Q3 nodes, where the collector-base straps were 20 nm wider), read 117.6 nV/rtHz and 121.9 uV there, over the stretch limit of 120 uV. In hand runs of the noise bench at fast on both netlists (signoff sim, 2026-12-27), every core device gives about 12% less noise at VREF at 100 kHz on the present one, the whole spectrum is 7 to 8% lower from 100 Hz to 50 kHz, and the core's node voltages after the power-up agree to 8 digits; the cause is not found. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
+Each cell is the worst value over the row's conditions at that corner. The overshoot after an RSEL edge comes from 20 pF at every corner, and is under 0.001% at 2 and 10 pF. The overshoot after the dip is worst in the 2.0 V range with 2 pF. The noise at fast is sensitive to the core's wiring: the circuit of the CI run of 2a20d45, whose extracted core differed only in wiring capacitance (three to VSS 1 to 2% larger, at VA and the Q2 and Q3 nodes, where the collector-base straps were 20 nm wider, and one between VA and Q2 0.03% larger), read 117.6 nV/rtHz and 121.9 uV there, over the stretch limit of 120 uV. In hand runs of the noise bench at fast on both netlists (signoff sim, 2026-12-27), every core device gives about 12% less noise at VREF at 100 kHz on the present one, the whole spectrum is 6.6 to 8.2% lower from 141 Hz to 56 kHz, and the core's node voltages after the power-up agree to 8 digits; the cause is not found. The same run caught the four planted faults: the start-up pull-down tied to VSS in the schematic and the drawn periphery failed the startup row, RSEL inverted ahead of the periphery at the top level failed the model row, the Q2 emitter left off its strap failed LVS of the core, and the 2.0 V tap moved by one ladder unit failed LVS of the periphery. signoff runs the model bench at tt alone.
 
 ## Layout
 
